@@ -7,16 +7,16 @@ PDK_ROOT ?= /opt/pdk
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CORNER  ?= tt
-CORNERS := tt ss_cold ff_hot
 BUILD   := build
 LOGIC   ?= $(BUILD)/logic
 
 # ngspice start-up file: HSPICE compatibility as the kit expects, one thread
 SPICEINIT := $(BUILD)/spice/.spiceinit
 
-.PHONY: all kit rtl logic-power block pair test clean print-hd-lib
+.PHONY: all rtl logic-power bench pair crossings test clean print-hd-lib
 
-all: kit rtl $(LOGIC)/stim_fsm.syn.v $(SPICEINIT)
+all: rtl $(LOGIC)/stim_fsm.syn.v $(SPICEINIT) $(BUILD)/gds/monitor_core.gds \
+     $(BUILD)/extracted/monitor_core.reduced.spice
 
 # ---------------------------------------------------------------------------
 # Logic
@@ -46,33 +46,41 @@ logic-power: $(LOGIC)/activity.vcd
 	HD_LIB=$(HD_LIB) LOGIC=$(LOGIC) sta -no_init -exit benches/logic/power.tcl > $(LOGIC)/power.rpt 2>&1
 
 # ---------------------------------------------------------------------------
-# Kit headers for block testbenches
+# Drawn core
 # ---------------------------------------------------------------------------
 
-kit: $(foreach c,$(CORNERS),$(BUILD)/kit/$(c).spice)
-
-$(BUILD)/kit/%.spice: tools/kit_header.sh
+$(BUILD)/gds/monitor_core.gds: $(wildcard layout/*.py)
 	@mkdir -p $(@D)
-	sh tools/kit_header.sh $* > $@
+	$(PYTHON) layout/monitor_core.py $@
+
+# Magic's extraction with parallel units merged, the netlist the benches simulate
+$(BUILD)/extracted/monitor_core.reduced.spice: $(BUILD)/gds/monitor_core.gds $(wildcard cells/*.spice)
+	signoff extract signoff/monitor_core.toml monitor_core
+	$(PYTHON) layout/reduce_extraction.py $(BUILD)/extracted/monitor_core.spice $@
+
+# ---------------------------------------------------------------------------
+# Benches while designing
+# ---------------------------------------------------------------------------
 
 $(SPICEINIT):
 	@mkdir -p $(@D)
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $@
 
-# make block B=comparator CORNER=tt runs benches/blocks/comparator.sp
-block: $(BUILD)/kit/$(CORNER).spice $(SPICEINIT)
-	@test -n "$(B)" || { echo "make block: set B=<bench name>" >&2; exit 1; }
-	@mkdir -p $(BUILD)/blocks/$(B)/$(CORNER)
-	cp $(BUILD)/kit/$(CORNER).spice $(BUILD)/blocks/$(B)/$(CORNER)/kit.spice
-	cd $(BUILD)/blocks/$(B)/$(CORNER) && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice \
-	  ngspice -b $(CURDIR)/benches/blocks/$(B).sp > run.log 2>&1; \
-	  status=$$?; grep -E '^[a-z_0-9]+ = [-+0-9.eE]+$$' run.log; exit $$status
+# make bench B=step_loop CORNER=ss_cold runs one bench at one corner of the lock
+bench: all
+	@test -n "$(B)" || { echo "make bench: set B=<bench name>" >&2; exit 1; }
+	signoff sim signoff/stimulator.toml $(B) --corner $(CORNER) -j 1 --out $(BUILD)/bench/$(B)
 
-# One code-7 stimulation pair at the typical corner
-pair: all $(SPICEINIT)
-	CORNER=tt SIGNOFF_VDD=1.55 SIGNOFF_VSTORE=4.3 SIGNOFF_TEMP=27 \
-	  SIGNOFF_DIR=$(CURDIR)/$(BUILD)/runs/pair SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice \
-	  $(PYTHON) -m benches.codes --codes 7
+# Code-7 pair at the typical corner, at the trim code that its search finds
+pair: all
+	signoff sim signoff/stimulator.toml trim --corner tt -j 1 --out $(BUILD)/pair
+
+# Crossings of the operating ranges, outside CI; results go to the design notes
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+
+crossings: all
+	signoff sim crossings/crossings.toml mirror_chain hbridge level_shifter trim_capacitor \
+	  reset_switch step_loop codes --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

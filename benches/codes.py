@@ -20,10 +20,11 @@ def main(argv=None):
 
     try:
         conditions = sim.corner_conditions()
-        pairs = {}
+        results = sim.run_pairs({code: dict(code=code, trim=args.trim, conditions=conditions)
+                                 for code in codes})
+        pairs = {code: results[code][0] for code in codes}
         for code in codes:
-            pair, _ = sim.run_pair(code, args.trim, conditions)
-            pairs[code] = pair
+            pair = pairs[code]
             for name, phase in zip(("cathodic", "anodic"), pair.phases):
                 print(f"code {code} {name}: {phase.steps} steps, {phase.charge_nc:.4f} nC, "
                       f"{'E2 to E1' if phase.cathodic else 'E1 to E2'}, "

@@ -15,7 +15,7 @@ RSTORE store_source vstore 1k
 RELECTRODE e1 e2 100k
 VVREF vref_source 0 0.34
 RVREF vref_source vref 10k
-IBIAS 0 ibias 200n
+IBIAS vdd ibias 50n
 
 * Rest state from kit buffers
 * N1 and N2 short the electrodes, P1 and P2 are off, monitor disabled

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,21 +13,23 @@ from benches import measure
 from benches.raw import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["hbridge", "level_shifter", "mirror_chain", "trim_capacitor",
-          "reset_switch", "comparator", "one_shot"]
-LEVELS = ["cells/monitor.spice", "cells/stimulator.spice",
+LEVELS = ["cells/monitor_core.spice", "cells/monitor.spice", "cells/stimulator.spice",
           "benches/include/stim_macro.spice"]
+MACRO = ROOT / "benches" / "include" / "stim_macro.spice"
 HD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CLOCK_HZ = 150e3
 STEP_US_MAX = 130.0         # slowest legal step with margin (23 uA)
 STORE_F = 100e-9
 PUMP_OHM = 200e3            # 20 ms recharge time constant
+BIAS_A = 50e-9              # drawn from the core supply, as in the mote
+ELECTRODE_OHM = 100e3
 
 # With the default tolerances the one-shot latch was seen to jump to its set
 # state in one long time step while the comparator was deciding, with no
 # input to the latch asserted (ngbehavior=hsa, tt). The decks use Gear,
-# reltol=1e-4 and steps of 250 ns at most.
+# reltol=1e-4 and steps of 250 ns at most. KLU gave the same charges to
+# five digits on a code-1 pair of the extracted core, in less CPU time.
 MAX_STEP_NS = 250
 
 
@@ -76,22 +79,122 @@ def _without_includes(text):
 
 def circuit_text():
     """Models, leaf cells and the levels above, as one netlist."""
-    header = _text(os.environ["SIGNOFF_HEADER"]) if "SIGNOFF_HEADER" in os.environ \
-        else _text(ROOT / "build" / "kit" / f"{os.environ.get('CORNER', 'tt')}.spice")
-    if "SIGNOFF_NETLIST" in os.environ:
-        cells = _text(os.environ["SIGNOFF_NETLIST"])
-    else:
-        cells = "\n".join(_text(ROOT / "cells" / f"{leaf}.spice") for leaf in LEAVES)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise SimulationError(f"{' and '.join(missing)} not set; run the bench through signoff sim")
+    header = _text(os.environ["SIGNOFF_HEADER"])
+    cells = _text(os.environ["SIGNOFF_NETLIST"])
 
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     parts = [header]
     if HD_CELLS not in header:
         parts.append(f".include {pdk}/{HD_CELLS}")
     parts.append(_without_includes(cells))
+
+    # A level that signoff already supplies (a drawn cell's extraction) is
+    # left out, so its schematic never shadows the layout.
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", cells, re.MULTILINE | re.IGNORECASE))
+    defined = {name.lower() for name in defined}
     for level in LEVELS:
-        parts.append(_without_includes(_text(ROOT / level)))
+        text = _text(ROOT / level)
+        names = {name.lower() for name in
+                 re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+        if names and names <= defined:
+            continue
+        parts.append(_without_includes(text))
     text = "\n".join(parts)
     return text.replace("$ROOT", str(ROOT))
+
+
+def core_net(path):
+    """Probe name of a net inside monitor_core, given as "xmirror.gate".
+
+    The extraction of the drawn core is flat and names an inner net after
+    its schematic path with underscores (xmirror_gate), so the name depends
+    on which netlist signoff supplied.
+    """
+    text = _text(os.environ["SIGNOFF_NETLIST"]) if "SIGNOFF_NETLIST" in os.environ else ""
+    match = re.search(r"^\s*\.subckt\s+monitor_core\b(.*?)^\s*\.ends",
+                      text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    core = "xdut.xstim.xmonitor.xcore"
+    if match:
+        flat = path.replace(".", "_").lower()
+        body = match.group(1).lower()
+        if re.search(rf"\b{re.escape(flat)}\b", body):
+            return f"v({core}.{flat})"
+        instance = path.split(".")[0].lower()
+        if not re.search(rf"^\s*{re.escape(instance)}\s", body, re.MULTILINE):
+            raise SimulationError(f"monitor_core has neither net {flat} nor instance {instance}")
+    return f"v({core}.{path.lower()})"
+
+
+# ---------------------------------------------------------------------------
+# Co-simulated logic
+# ---------------------------------------------------------------------------
+
+def _joined_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def cosim_ports(macro_text):
+    """Model path, input count and output count of the d_cosim instance."""
+    models = {}
+    instance = None
+    for line in _joined_lines(macro_text):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".model" and fields[2].lower() == "d_cosim":
+            match = re.search(r'sim_args\s*=\s*\[\s*"([^"]+)"', line)
+            if not match:
+                raise SimulationError(f"d_cosim model {fields[1]} names no sim_args file")
+            models[fields[1].lower()] = match.group(1)
+        elif line[:1].upper() == "A":
+            match = re.fullmatch(r"\s*\S+\s*\[([^\]]*)\]\s*\[([^\]]*)\]\s*(\S+)\s*", line)
+            if match and match.group(3).lower() in models:
+                instance = (match.group(3).lower(), len(match.group(1).split()),
+                            len(match.group(2).split()))
+    if instance is None:
+        raise SimulationError("the macro has no d_cosim instance")
+    model, inputs, outputs = instance
+    return models[model].replace("$ROOT", str(ROOT)), inputs, outputs
+
+
+def vvp_ports(text):
+    """Input and output bit counts of the top module of an Icarus vvp file."""
+    widths = {"INPUT": 0, "OUTPUT": 0}
+    found = False
+    for direction, width in re.findall(r"\.port_info\s+\d+\s+/(INPUT|OUTPUT|INOUT)\s+(\d+)", text):
+        if direction == "INOUT":
+            raise SimulationError("the logic model has an inout port, which d_cosim cannot serve")
+        widths[direction] += int(width)
+        found = True
+    if not found:
+        raise SimulationError("the logic model lists no ports")
+    return widths["INPUT"], widths["OUTPUT"]
+
+
+def check_logic_model(macro=MACRO, source=ROOT / "rtl" / "stim_fsm.sv"):
+    """Stop before a run whose logic model is missing, stale or mismatched.
+
+    Without this, d_cosim reports the fault, every pair runs to its bound
+    with no phase, and the bench goes on for minutes.
+    """
+    path, inputs, outputs = cosim_ports(_text(macro))
+    model = Path(path)
+    if not model.is_file():
+        raise SimulationError(f"logic model {model} is missing; run make")
+    if Path(source).is_file() and Path(source).stat().st_mtime > model.stat().st_mtime:
+        raise SimulationError(f"logic model {model} is older than {source}; run make")
+    bits = vvp_ports(model.read_text(errors="replace"))
+    if bits != (inputs, outputs):
+        raise SimulationError(f"logic model has {bits[0]} inputs and {bits[1]} outputs, "
+                              f"the macro's d_cosim instance {inputs} and {outputs}")
 
 
 # ---------------------------------------------------------------------------
@@ -103,7 +206,8 @@ def pair_stop_us(code):
     return 40.0 + 2 * code * STEP_US_MAX + 120.0
 
 
-def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=()):
+def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=(),
+              electrode_ohm=ELECTRODE_OHM):
     bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
     trim_bits = [(trim >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     period = 1 / CLOCK_HZ
@@ -111,7 +215,7 @@ def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=()
 
     lines = [
         f"* stimulation pair, code {code}, trim {trim}",
-        f".options temp={conditions.temp} method=gear reltol=1e-4",
+        f".options temp={conditions.temp} method=gear reltol=1e-4 klu",
         f".temp {conditions.temp}",
         f".param vdd={conditions.vdd} vstore={conditions.vstore}",
         "",
@@ -124,10 +228,11 @@ def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=()
         f"CSTORE vstore 0 {STORE_F:g}",
         "",
         "* Electrode, reference and bias",
-        "RELECTRODE e1 e2 100k",
+        f"RELECTRODE e1 e2 {electrode_ohm:g}",
         "VVREF vref_source 0 0.34",
         "RVREF vref_source vref 10k",
-        "IBIAS 0 ibias 200n",
+        "VBIAS vdd ibias_supply 0",
+        f"IBIAS ibias_supply ibias {BIAS_A:g}",
         "",
         "* Clock and controls",
         f"VCLK clk_source 0 pulse(0 {{vdd}} 0 5n 5n {period / 2 - 5e-9:.6g} {period:.6g})",
@@ -152,7 +257,7 @@ def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=()
         "",
         ".control",
         "set num_threads=1",
-        "save v(e1) v(e2) v(xdut.en_mon) v(xdut.step) v(xdut.p1) v(busy) v(fault) i(vvdd) "
+        "save v(e1) v(e2) v(xdut.en_mon) v(xdut.step) v(xdut.p1) v(busy) v(fault) i(vvdd) i(vbias) "
         + " ".join(probes),
         _stop_line(until, conditions.vdd),
         f"tran 20n {stop_us:g}u 0 {MAX_STEP_NS:g}n",
@@ -194,8 +299,9 @@ def _spice_environment():
 
 
 def run_deck(name, body):
-    """Write circuit plus body as name.sp, run ngspice, return the log."""
-    folder = work_dir()
+    """Write circuit plus body as name/name.sp, run ngspice, return the log."""
+    folder = work_dir() / name
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     title, _, rest = body.partition("\n")
     deck.write_text(f"{title}\n{circuit_text()}\n{rest}")
@@ -214,25 +320,70 @@ def run_deck(name, body):
     return text
 
 
+def check_run_end(log, last_time, stop_s, until):
+    """Raise unless the transient ended at its stop condition or its bound.
+
+    ngspice keeps the message of the first failed Newton attempt of the
+    operating point, which it prints in place of "pause requested" when a
+    stop condition ends the run. That message is accepted only where the
+    operating point needed gmin or source stepping, and never after the
+    transient has begun.
+    """
+    match = re.search(r"^doAnalyses: (.*)$", log, re.MULTILINE)
+    stopped = re.search(r"condition met: stop", log) is not None
+    reached_bound = last_time >= stop_s * (1 - 1e-9)
+    if match:
+        message = match.group(1).strip()
+        before_transient = log.split("Initial Transient Solution")[0]
+        stale = message == "Too many iterations without convergence" and \
+            re.search(r"(gmin|source) stepping", before_transient) is not None
+        if not stopped or not (message == "pause requested" or stale):
+            raise SimulationError(f"the transient ended on '{message}' at "
+                                  f"{last_time * 1e6:.3f} us")
+    elif not reached_bound:
+        raise SimulationError(f"the transient ended at {last_time * 1e6:.3f} us, "
+                              f"before its bound of {stop_s * 1e6:.3f} us")
+    if until == "anodic" and not stopped:
+        raise SimulationError("the anodic phase never started")
+
+
 def raw_name(probe):
     """Name under which ngspice writes a saved vector to the raw file."""
     probe = probe.lower()
     return f"i({probe})" if probe.startswith("@") else probe
 
 
-def run_pair(code, trim, conditions, name=None, until="busy", probes=()):
+def run_pairs(jobs):
+    """Run several pairs side by side, one ngspice process and folder each.
+
+    jobs maps a key to the keyword arguments of run_pair; the result maps the
+    same keys to (pair, waves). The first failure is raised after all end.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = {key: pool.submit(run_pair, **arguments) for key, arguments in jobs.items()}
+    return {key: future.result() for key, future in futures.items()}
+
+
+def run_pair(code, trim, conditions, name=None, until="busy", probes=(),
+             electrode_ohm=ELECTRODE_OHM, stop_us=None):
+    check_logic_model()
     name = name or f"pair_c{code}_t{trim}"
     raw = f"{name}.raw"
-    deck = pair_deck(code, trim, conditions, pair_stop_us(code), raw, until, probes)
+    stop_us = stop_us or pair_stop_us(code)
+    deck = pair_deck(code, trim, conditions, stop_us, raw, until, probes, electrode_ohm)
     text = run_deck(name, deck)
-    if until == "anodic" and "condition met" not in text:
-        raise SimulationError(f"the anodic phase never started; see {name}.log")
-    path = work_dir() / raw
+    path = work_dir() / name / raw
     if not path.is_file():
         raise SimulationError(f"ngspice wrote no {raw}")
     if f"Doing analysis at TEMP = {conditions.temp:.6f}" not in text:
         raise SimulationError(f"the run did not report {conditions.temp} C; see {name}.log")
     waves = read_raw(path)
+    if "time" not in waves or len(waves["time"]) < 2:
+        raise SimulationError(f"{raw} holds no transient")
+    try:
+        check_run_end(text, float(waves["time"][-1]), stop_us * 1e-6, until)
+    except SimulationError as error:
+        raise SimulationError(f"{error}; see {name}.log") from None
     needed = ["time", "v(e1)", "v(e2)", "v(xdut.en_mon)", "v(xdut.step)"]
     needed += [raw_name(probe) for probe in probes]
     missing = [vector for vector in needed if vector not in waves]

@@ -76,21 +76,29 @@ def main(argv=None):
         pair, waves = sim.run_pair(7, 16, conditions, name="supply_pair", until="end")
         if len(pair.phases) != 2:
             raise measure.MeasureError(f"code-7 pair gave {len(pair.phases)} phases")
+        # The bias input is fed from VDD inside the deck, as the mote's bias
+        # source is, so the VDD current already holds it; it is read apart too.
         current = -waves["i(vvdd)"]
         window, charge, idle = pair_supply(waves["time"], current, waves["v(busy)"],
                                            conditions.vdd)
-        analog = cycle_average(window, charge, idle)
+        total = cycle_average(window, charge, idle)
+        bias_window, bias_charge, bias_idle = pair_supply(waves["time"], waves["i(vbias)"],
+                                                          waves["v(busy)"], conditions.vdd)
+        bias = cycle_average(bias_window, bias_charge, bias_idle)
+        if bias <= 0:
+            raise measure.MeasureError(f"bias input current of {bias * 1e9:.3f} nA")
 
         watts, volts = logic_current(sim.work_dir() / "logic")
         logic = watts / volts
 
         print(f"pair window {window * 1e6:.1f} us, {charge * 1e9:.4f} nC from VDD")
-        print(f"analog_na = {analog * 1e9:.3f}")
+        print(f"analog_na = {(total - bias) * 1e9:.3f}")
+        print(f"bias_na = {bias * 1e9:.3f}")
         print(f"idle_na = {idle * 1e9:.3f}")
         print(f"logic_nw = {watts * 1e9:.3f}")
         print(f"library_volts = {volts:.3f}")
         print(f"logic_na = {logic * 1e9:.3f}")
-        print(f"core_na = {(analog + logic) * 1e9:.3f}")
+        print(f"core_na = {(total + logic) * 1e9:.3f}")
     except (sim.SimulationError, measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -37,6 +37,69 @@ def search_trim(charge_at, target=TARGET_NC, bits=TRIM_BITS):
     return best, measured
 
 
+MID_CODE = 1 << (TRIM_BITS - 1)
+
+# Node capacitance at mid-code over one array unit (about 0.39 pF over
+# 13.3 fF on the extracted core). It only places the first bracket and the
+# held pair; a wrong guess costs one more stage.
+UNITS_AT_MID = 30.0
+
+
+def predicted_position(charge_at_mid, target=TARGET_NC):
+    """Fractional code of the target, with charge proportional to node capacitance."""
+    return MID_CODE + (target / charge_at_mid - 1) * UNITS_AT_MID
+
+
+def predicted_code(charge_at_mid, target=TARGET_NC, bits=TRIM_BITS):
+    """Lower bracket from the mid-code charge."""
+    guess = predicted_position(charge_at_mid, target)
+    return int(min(max(guess // 1, 0), (1 << bits) - 2))
+
+
+def predicted_nearest(charge_at_mid, target=TARGET_NC, bits=TRIM_BITS):
+    """Code the search is expected to choose, for the held pair run beside it."""
+    guess = predicted_position(charge_at_mid, target)
+    return int(min(max(round(guess), 0), (1 << bits) - 1))
+
+
+def bracket_search(charges_at, target=TARGET_NC, bits=TRIM_BITS):
+    """The code that search_trim chooses, found in few stages of side-by-side runs.
+
+    charges_at(codes) gives {code: nC} for a list of codes, run together. The
+    first stage measures mid-code, the second the two codes around the
+    prediction. Further stages move the bracket by one code until it holds.
+    For a charge that rises with the code, the lowest code is chosen below
+    the whole range, the highest above it, and otherwise the nearer of the
+    two codes around the target, exactly as the binary search does.
+    """
+    top = (1 << bits) - 1
+    measured = dict(charges_at([MID_CODE]))
+    stages = 1
+    low = predicted_code(measured[MID_CODE], target, bits)
+    for _ in range(1 << bits):
+        wanted = [code for code in (low, low + 1) if code not in measured]
+        if wanted:
+            measured.update(charges_at(wanted))
+            stages += 1
+        if measured[low] > target and low > 0:
+            low -= 1
+        elif measured[low + 1] <= target and low + 1 < top:
+            low += 1
+        else:
+            break
+    else:
+        raise measure.MeasureError("trim bracket did not settle")
+
+    if measured[low] > target:
+        brackets = [low, low + 1]
+    elif measured[low + 1] <= target:
+        brackets = [low + 1]
+    else:
+        brackets = [low, low + 1]
+    best = min(brackets, key=lambda candidate: (abs(measured[candidate] - target), candidate))
+    return best, measured, stages
+
+
 def cathodic_nc(pair):
     """Charge of the first phase, which must be cathodic with 7 steps."""
     if not pair.phases:
@@ -59,28 +122,48 @@ def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     try:
         corner = sim.corner_conditions()
+        held = {}
+        likely = {}
 
-        # The search reads the cathodic phase and stops as the anodic starts
-        def charge_at(trim):
-            pair, _ = sim.run_pair(TRIM_CODE, trim, PRODUCTION, name=f"search_t{trim}",
-                                   until="anodic")
-            value = cathodic_nc(pair)
-            print(f"search: trim {trim:2d} gives {value:.4f} nC at 27 C, 4.3 V, 1.55 V")
-            return value
+        # Each stage runs the search pairs, which stop as the anodic phase
+        # starts, beside the held pair at the corner for the code that the
+        # mid-code charge predicts; a wrong prediction costs one more stage.
+        def charges_at(codes):
+            jobs = {}
+            for code in codes:
+                jobs["search", code] = dict(code=TRIM_CODE, trim=code, conditions=PRODUCTION,
+                                            name=f"search_t{code}", until="anodic")
+                if likely.get("code") == code:
+                    jobs["held", code] = dict(code=TRIM_CODE, trim=code, conditions=corner,
+                                              name=f"held_t{code}")
+            results = sim.run_pairs(jobs)
+            charges = {}
+            for (kind, code), (pair, _) in results.items():
+                if kind == "held":
+                    held[code] = pair
+                    continue
+                charges[code] = cathodic_nc(pair)
+                print(f"search: trim {code:2d} gives {charges[code]:.4f} nC "
+                      f"at 27 C, 4.3 V, 1.55 V")
+            if MID_CODE in charges and "code" not in likely:
+                likely["code"] = predicted_nearest(charges[MID_CODE])
+            return charges
 
-        code, measured = search_trim(charge_at)
-        pair, _ = sim.run_pair(TRIM_CODE, code, corner, name=f"held_t{code}")
+        code, measured, stages = bracket_search(charges_at)
+        if code not in held:
+            held[code] = sim.run_pair(TRIM_CODE, code, corner, name=f"held_t{code}")[0]
+            stages += 1
+        pair = held[code]
         for name, phase in zip(("cathodic", "anodic"), pair.phases):
             print(f"held trim {code}: {name} {phase.steps} steps, {phase.charge_nc:.4f} nC "
                   f"at {corner.temp:g} C, {corner.vstore:g} V, {corner.vdd:g} V")
         error = worst_error_pct(pair)
         margin = min(code, (1 << TRIM_BITS) - 1 - code)
 
+        print(f"serial stages {stages}, codes searched {sorted(measured)}")
         print(f"trim_code = {code}")
-        print(f"untrimmed_nc = {measured[1 << (TRIM_BITS - 1)]:.4f}")
+        print(f"untrimmed_nc = {measured[MID_CODE]:.4f}")
         print(f"trim_margin_codes = {margin}")
-        if margin < 3:
-            print(f"warning: trim code {code} lies within 3 codes of the end of its range")
         print(f"error_pct = {error:.3f}")
     except (sim.SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

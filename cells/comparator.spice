@@ -25,31 +25,39 @@ XMboff PB EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * Input stage
 * ---------------------------------------------------------------------------
 
-* tail, eight units or 400 nA, sets the delay at a slow ramp
-XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, twelve units or 600 nA, sets the delay at the slow ramp
+XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The pair sits in its own well tied to TAIL. With the well on VDD the body
 * effect leaves the tail too little headroom at 1.45 V and 0.34 V common mode.
-* wide and short for weak inversion, about 0.6 V source-gate at 200 nA
-XM1    D INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2    X INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Four w=8 l=1 units a side, 32 um2 for 1.5 mV of pair offset. W/L of 32
+* keeps the source-gate voltage near that of a w=10 l=0.5 device.
+XM1    D INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2    X INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Small mirror because X slews about 0.5 V from ground before every decision
-* and its capacitance sets the delay. The price is offset from mismatch.
-XM3    D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4    X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Long loads in moderate inversion, so their gm is about 0.6 times that of
+* the pair and their mismatch adds 0.7 mV. Two w=0.5 l=16 units a side.
+XM3    D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM4    X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamps X low while disabled, minimum size
 XMxoff X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Holds TAIL and the pair's well at VSS while disabled. A floating TAIL
+* decays to a level that depends on how long the comparator was off, and
+* its rise at enable couples into V_m through the pair, so each phase must
+* start from the same level.
+XMtoff TAIL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Gain stage and output
 * ---------------------------------------------------------------------------
 
-* two M4 units, so 400 nA at the balance point
-XM6    Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Eight units or 400 nA, matched to M6 for zero systematic offset. It carries
-* current only while X is high, so it costs nothing between crossings.
+* Twice the load W/L at the least gate area, because its gate capacitance on
+* X sets the delay at a slow ramp
+XM6    Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Eight units or 400 nA. It carries current only while X is high, so it
+* costs nothing between crossings.
 XM7    Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds Y high while disabled so that OUT is low, minimum size
 XMyoff Y EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

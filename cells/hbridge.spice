@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* hbridge.spice -- storage H-bridge with tail diode and gate pull-ups
+* hbridge.spice -- storage H-bridge with gate pull-ups
 * ---------------------------------------------------------------------------
 
 .subckt hbridge VSTORE E1 E2 TAIL G_P1 G_N1 G_P2 G_N2 VSS
@@ -15,10 +15,6 @@ XMP2     E2     G_P2   VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5 a
 XMN1     E1     G_N1   TAIL   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=3 as=3 pd=13 ps=13
 * same as XMN1
 XMN2     E2     G_N2   TAIL   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=3 as=3 pd=13 ps=13
-
-* tail diode
-* 129 units of the tail device, mirror stage 1 is one more of them
-XMTAIL   TAIL   TAIL   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   m=129 mult=129 ad=1 as=1 pd=5 ps=5
 
 * G_P1 pull-up
 * Holds P1 off while VDD is absent and the shifter latch is undefined.

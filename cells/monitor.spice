@@ -1,30 +1,25 @@
 * ---------------------------------------------------------------------------
-* monitor.spice -- charge monitor: mirror, trim array, comparator, one-shot
+* monitor.spice -- charge monitor: drawn core, one-shot and bias diode
 * ---------------------------------------------------------------------------
 
-.include mirror_chain.spice
-.include trim_capacitor.spice
-.include reset_switch.spice
-.include comparator.spice
+.include monitor_core.spice
 .include one_shot.spice
 
 .subckt monitor TAIL VREF IBIAS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 STEP VDD VSS
 
 * Bias diode
-* 4 units so each w=1 l=4 copy in the blocks sinks a quarter of IBIAS
-XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4
+* One unit at 50 nA, so each w=1 l=4 copy in the blocks sinks 50 nA. A
+* larger input current would be drawn from the core supply at all times.
+XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Signal path
-XMIRROR  TAIL VM EN IBIAS VDD VSS mirror_chain
-XTRIM    VM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_capacitor
-XRESET   VM RESET VSS reset_switch
-XCOMP    VM VREF COMPOUT EN IBIAS VDD VSS comparator
+* Core and step pulse
+XCORE    TAIL VREF IBIAS EN RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMPOUT VDD VSS
++ monitor_core
 XONESHOT COMPOUT EN STEP RESET IBIAS VDD VSS one_shot
 
 * Wire load estimates
 * Routed lengths of the first floorplan at about 0.1 fF/um on met2 and met3
-CWIRE_VM      VM      VSS 20f
 CWIRE_VREF    VREF    VSS 10f
 CWIRE_IBIAS   IBIAS   VSS 30f
 CWIRE_EN      EN      VSS 20f

@@ -11,11 +11,12 @@
 XMenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input gated by EN, INB = nand(IN, EN)
-XMip1 INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMip2 INB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMin1 INB IN N1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMin2 N1  EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Input gated by the delayed enable, INB = nand(IN, ENL). The comparator's
+* output is not defined while its tail starts up, and no STEP may come of it.
+XMip1 INB IN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMip2 INB ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMin1 INB IN  N1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMin2 N1  ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Pulse latch
@@ -84,14 +85,15 @@ XMdn DONE T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 * Startup hold
 * ---------------------------------------------------------------------------
 
-* ENL follows EN about 1 us late on the rising edge only. The comparator bias
-* takes about 0.6 us to settle after EN, and its input pair kicks V_m by some
-* 14 mV on the way, so V_m is kept in reset until then.
-* same starved inverter as the timer, one unit and about 50 fF
+* ENL follows EN about 2 us late on the rising edge only. The comparator's
+* bias and tail take about 1.3 us to settle after EN, and the tail's rise
+* couples into V_m through the input pair, so V_m is kept in reset and the
+* input ignored until then.
+* same starved inverter as the timer, one unit and about 100 fF
 XMup U  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMun U  EN    US  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMuu US IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCu  U  VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCu  U  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * long channels for a small crowbar current on the slow ramp of U
 XMlp ENL U VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMln ENL U VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

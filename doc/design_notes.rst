@@ -58,6 +58,41 @@ sets ``ngbehavior=hsa`` as ``signoff``'s does, and a pair run stops with an
 error when no such file is found. Every pair bench counts STEP edges itself, so a spurious or double
 STEP fails the code.
 
+2.5 Solver message at the stop
+------------------------------
+
+Pair logs that end at a ``stop when`` condition print either ``doAnalyses:
+pause requested`` or ``doAnalyses: Too many iterations without
+convergence``. In the three logs read for this (a code-1 pair at tt, a
+code-7 pair at ss_cold and a search pair at ff_hot), the second message
+appeared in the one run whose operating point started with dynamic gmin
+stepping. ngspice's Newton loop, as its source reads, stores that text
+whenever an iteration limit is hit outside the transient and does not clear
+it, and the pause at the stop prints the stored text in place of its own. The
+message is therefore left over from a recovered operating point, not from a
+failed step. Each pair run now checks how its transient ended: a stop
+condition must have been met, the message must be ``pause requested`` or
+that stale text after gmin or source stepping, and a run without a stop
+must reach its bound. Any other ending fails the bench.
+
+2.6 Missing logic model ran to the bound
+----------------------------------------
+
+Before ``make``, d_cosim could not open the Icarus model, reported 13 inputs
+against 0, and every pair ran to its bound with no phase. A pair now stops
+before ngspice starts when the model is missing, older than
+``rtl/stim_fsm.sv``, or has other port widths than the macro's d_cosim
+instance.
+
+2.7 Corners restated outside the lock
+-------------------------------------
+
+A shell script wrote model headers for the block testbenches and the
+``pair`` target set each corner's supply and temperature by hand. Both are
+gone. Every block testbench is a deck of ``signoff/stimulator.toml``, run
+by ``make bench B=NAME CORNER=C`` through ``signoff sim``, and ``make pair``
+runs the ``trim`` bench at tt.
+
 3. H-Bridge
 ===========
 
@@ -114,6 +149,44 @@ At EN fall the pull-up that parks the output gate overlapped its pass switch
 and pulled the stage-2 gate up. The pull-up is now two PMOS in series, one on
 EN and one on a delayed copy, so it cannot conduct while the pass switch does.
 
+4.5 Ratio spread twice its budget
+---------------------------------
+
+Over 30 samples at tt the ratio spread was 5.0% a sigma (5.6% over the
+review's 12 seeds). Run with the other stage made ideal, stage 1 gave 4.0%
+and stage 2 3.8%. Stage 1 went to units of w=1 l=16, which run in moderate
+inversion and gave 1.2%. Stage 2 runs near 0.7 nA a unit in weak inversion,
+so its spread falls only with unit area while its gate slows in proportion.
+Three times the area (387 array and 3 output units of w=2 l=5) gave 2.49%.
+Unequal output and array units cut the spread at no speed cost but moved the
+mean ratio by 6% and its temperature drift to -2.1%, and a series stack of
+the same unit conducted 1.23 times one unit in the models, so neither was
+kept.
+
+4.6 Stage-2 gate drifting in HOLD
+---------------------------------
+
+EN_MON stays high for the two HOLD cycles after the bridge opens, so the
+array diode lost its current and the stage-2 gate drifted about 170 mV up,
+which the 2 nA replica could not restore within the interphase. A further
+tail unit now senses the tail current against a 50 nA pull-up, and the chain
+goes idle within about 0.2 us of the bridge opening, as it does when EN
+falls. A 0.66 pF MIM, switched onto the gate as the chain goes idle,
+cancels the kick the gate takes at the next wake. The monitor draws about
+100 nA more while a phase runs.
+
+4.7 Wake-up slowed by the drawn stage 2
+---------------------------------------
+
+The first drawing gave the stage-2 gate 1354 fF of wiring, mostly each
+unit's gate contact pad and the m2 gate tracks over the well, and the wake
+after a rest took 6.6 us in the block bench on the extraction against 3.0 us
+on the schematic. Without the wiring capacitors it was 0.9 us, so the wiring
+had upset the tuned hold and kick. Stage 2 was redrawn as rows of fingers
+sharing diffusion under one gate bar (877 fF), and the kick capacitor was
+retuned on the extraction (3 x 10.5 um). The whole-macro wake-up on the
+extracted core is the figure the row judges.
+
 5. Comparator and One-Shot
 ==========================
 
@@ -161,6 +234,36 @@ As the comparator tail starts, the input pair kicks V_m by about 14 mV, about
 4% of the first step. The one-shot holds RESET for about 1 us after EN rises,
 after the bias has settled at every corner.
 
+5.7 Offset five times its budget
+--------------------------------
+
+The w=0.42 l=0.5 load pair and a 5 um^2 input pair gave 23.3 mV a sigma over
+30 samples at tt. The pair is now four w=8 l=1 units a side and the loads two
+w=0.5 l=16 units a side in moderate inversion, which gave 1.59 mV. The larger
+pair slowed the decision to 1.18 us at tt, so the tail went from 400 to
+600 nA (0.81 us).
+
+5.8 Start-up kick fired a STEP
+------------------------------
+
+With the larger pair, the tail's rise after enable kicked V_m by 61 mV once
+the 0.82 us start-up hold ended, and the tail's starting level depended on
+how long the comparator had been off. TAIL is now clamped to VSS while
+disabled, the one-shot's hold capacitor grew to 7 x 7 um (1.7 to 2.2 us)
+and its input is gated by the delayed enable. The kick is under 1 mV on the
+schematic. On the extraction at ff_hot it reads 3 mV, through the EN to
+IBIAS coupling and the bias net's wiring.
+
+5.9 Comparator slowed by its wiring
+-----------------------------------
+
+The first drawing took every inner net to a spine at the module's edge, so X
+carried 21 fF, D 33 fF and Y 16 fF, and the delay on the extraction was
+1.48 us at tt against 0.81 us on the schematic. The redrawn module puts the
+loads under the pair drains of their own net, shares the pair's drains and
+moves the gain device between the X loads: 0.88 us at tt and 0.97 us at
+ss_cold on the extraction.
+
 6. Testbenches
 ==============
 
@@ -178,3 +281,54 @@ Inside the closed loop the comparator output is a runt of a few ns that never
 reaches VDD/2, because the reset removes its input at once. The block bench
 reads the delay from a second comparator without the reset, and limits the
 time step to 20 ns so the runt is not stepped over.
+
+7. Trim Array
+=============
+
+7.1 Trim reach short of 40 percent
+----------------------------------
+
+With 10 fF units the node at code 31 was only 38.5% above code 16 at tt and
+36.5% at ff_hot, where the MIM is low and the fixed device and wire
+capacitance weighs more. The unit was enlarged, so the array reaches past
+40% both ways at every corner.
+
+7.2 Floating bottom plates on the extraction
+--------------------------------------------
+
+The first drawing joined each bit's spread units by m2 and m3 tracks to
+one switch per bit at the array edge. An off bit's bottom plate floats, so
+that wiring (8.5 to 60 fF per bit) sat in series with the bit on V_m. On the
+extracted array the step from code 7 to 8 was 28.9 fF against 12.5 fF, and
+the reach above code 16 fell to 31%. Every unit now has its own switch under
+its plate, and the gate tracks run between the rows, so each floating node
+carries about 1 fF and the steps stay within 8% of their mean. The larger
+unit (2.5 um) and 10 fixed units keep the node near 0.42 pF at code 16.
+
+8. Phase Logic
+==============
+
+8.1 Step watchdog dead in the co-simulated macro
+------------------------------------------------
+
+RST_N is low from time zero in the co-simulation, as at power-up, so no
+falling edge reset the registers. ``step_toggle`` started unknown and stayed
+so through its own inversion, and the watchdog never fired: with a 1 GOhm
+electrode the cathodic phase ran to the end of the run with no FAULT. A
+two-register synchronizer now drives an internal reset that the first clock
+edge asserts while RST_N is low, and every register, the step counter's
+clear included, is reset from it. In an Icarus run with RST_N low from time
+zero and no STEP, FAULT rose after 300 us of cathodic drive with no anodic
+phase, and the ``open_electrode`` bench shows the same on the macro.
+
+9. Supply and Bias
+==================
+
+9.1 Bias input not counted
+--------------------------
+
+The benches sourced 200 nA into the bias diode from ground at all times, and
+the supply figure counted VDD alone. In the mote the bias source draws from
+the core supply. The bias input is now 50 nA into one w=1 l=4 diode, so
+every w=1 l=4 copy in the blocks carries 50 nA, and the benches draw it from
+VDD, so it is inside ``core_na`` and printed apart as ``bias_na``.

@@ -11,7 +11,11 @@ through as a concrete failing case by hand calculation with SKY130 model
 figures, and the plan was changed before the first circuit was drawn. No limit
 of the specification was eased. Findings R1 to R10 come from the first review.
 R11 comes from a second reading of the plan and the specification, in which
-nothing was simulated.
+nothing was simulated. R12 to R23 come from the review of the first landing
+and of the plan for mismatch and the drawn core, which ran the landed
+schematic (a code-2 pair, the mirror ratio over 12 fixed seeds and the
+comparator trip point over 16 seeds at tt) and worked further cases by
+reading; they are listed in section 3 with the run that now covers each.
 
 2. Findings
 ===========
@@ -115,3 +119,110 @@ until the covering run exists.
        extraction, and ``codes`` and ``wakeup`` run on the extracted core at
        every corner. Balance is taken from that run.
      - Pending ``extracted_core`` until the core is drawn.
+
+3. Findings on the First Landing
+================================
+
+The table gives each finding of the second review with its failing case,
+severity, fix and the run that covers it. Figures in the fix column come from
+the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Mirror ratio spread 5.6% a sigma over 12 seeds at tt, against 3%.
+     - Blocks accuracy over mismatch
+     - Stage 1 in units of w=1 l=16 (its own spread 1.2%), stage 2 with 387
+       array and 3 output units of w=2 l=5. 2.49% a sigma over 30 samples at
+       tt. The slower stage-2 gate is held by the replica, a tail detector and
+       a switched kick capacitor, so the wake-up row holds.
+     - ``mirror_ratio_spread`` (30 samples, tt), ``wakeup`` on the extracted
+       core.
+   * - R13
+     - Comparator offset 16.7 mV a sigma over 16 seeds at tt, against 3 mV.
+     - Blocks accuracy over mismatch
+     - Input pair of 4 x w=8 l=1 a side, loads of 2 x w=0.5 l=16 a side, tail
+       raised to 600 nA. 1.59 mV a sigma over 30 samples at tt; delay 0.81 us
+       and step loop 1.29 us at 2.5 mV/us at tt.
+     - ``comparator_offset_sigma`` (30 samples, tt); ``comparator_delay``,
+       ``step_loop`` and ``one_shot_pulse`` rows at every corner.
+   * - R14
+     - The trim search landed on code 25 at ff_hot and 12 at ss_cold, so a
+       3-sigma fast part needs a code above 31.
+     - Blocks accuracy for the mismatch tail
+     - Larger units and a fixed plate of array units, sized on the extracted
+       core so the search lands at least 8 codes from either end.
+     - ``trim_margin_codes`` at every corner; ``trim_reach_low`` and
+       ``trim_reach_high``.
+   * - R15
+     - The tail diode sat in ``hbridge`` and the stage-1 unit in
+       ``mirror_chain``, and V_m joined separately drawn leaves.
+     - Blocks LVS, costs accuracy
+     - The diode moved into ``mirror_chain`` with both block benches;
+       ``monitor_core`` holds the mirror chain, trim array, reset switch and
+       comparator and is drawn as one cell with V_m inside.
+     - ``signoff/monitor_core.toml`` (DRC, LVS, ``core_step_code16``); every
+       whole-macro bench on the extracted core.
+   * - R16
+     - ``wakeup`` read device currents by instance name, which a flat
+       extraction renames.
+     - Blocks ``wakeup``
+     - The bench reads the stage-2 gate and the comparator bias net, each
+       within U_T ln 1.02 of its final value, by their schematic path or the
+       extraction's flat name.
+     - ``wakeup`` on the extracted core at every corner.
+   * - R17
+     - A seed names a different chip on another netlist.
+     - Voids the worst-sample confirmation
+     - Mismatch rows run on the block schematics only; the model's in-situ
+       characterisation and its confirmation come with the model.
+     - Pending ``model_mc`` (next step).
+   * - R18
+     - Eight pairs in series and an extracted core would take 40 to 55
+       minutes.
+     - CI time
+     - Pairs of one bench run side by side, the trim search reaches its code
+       in two stages (unit-tested against the binary search), and the
+       extraction is simulated with its parallel units merged.
+     - ``.ci/run`` time and the CPU times in the README.
+   * - R19
+     - A missing logic model let every pair run to its bound.
+     - False verdict, CI time
+     - A pair stops before ngspice starts when the Icarus model is missing,
+       stale, or has other port widths than the macro's d_cosim instance.
+     - Unit tests of the guard.
+   * - R20
+     - 24 of 41 pair logs ended "Too many iterations without convergence" at
+       the stop.
+     - Can hide a failed step
+     - The message is left over from an operating point that needed gmin
+       stepping (design notes 2.5). Each pair checks how its transient ended
+       and fails on any other ending.
+     - Unit tests of the check; every pair run.
+   * - R21
+     - Corners were restated in a shell script and the ``pair`` target.
+     - A corner can drift from the lock
+     - Both are gone; block testbenches are decks of
+       ``signoff/stimulator.toml``, and ``make pair`` runs ``trim`` at tt.
+     - ``make bench``, ``make pair``.
+   * - R22
+     - The step watchdog never fired in the co-simulated macro, because the
+       registers waited for a falling RST_N.
+     - Unsafe
+     - A reset synchronizer drives every register from the first clock edge
+       while RST_N is low.
+     - ``open_electrode_fault``, ``open_electrode_cathodic`` and
+       ``open_electrode_anodic`` at every corner.
+   * - R23
+     - The bias input drew 200 nA from a second, uncounted supply.
+     - Blocks ``supply``
+     - The bias input is 50 nA, drawn from VDD in the benches, counted in
+       ``core_na`` and printed apart as ``bias_na``.
+     - ``supply`` at tt.

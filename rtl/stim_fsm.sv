@@ -50,13 +50,27 @@ module stim_fsm (
     logic       gate_enable, gate_latch, gclk;
 
     // -----------------------------------------------------------------------
+    // Reset synchronizer
+    // -----------------------------------------------------------------------
+
+    // RST_N is low from power-up with no falling edge, so a register reset
+    // only on that edge would start unknown in simulation. Every register
+    // below is reset from reset_n instead, which the first clock edge drives
+    // low, and which is released two clocks after RST_N.
+    logic reset_meta, reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {reset_meta, reset_n} <= 2'b00;
+        else        {reset_meta, reset_n} <= {1'b1, reset_meta};
+
+    // -----------------------------------------------------------------------
     // START capture on the free-running clock
     // -----------------------------------------------------------------------
 
     logic start_meta, start_sync, start_prev, start_request;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {start_meta, start_sync, start_prev} <= 3'b000;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) {start_meta, start_sync, start_prev} <= 3'b000;
         else        {start_meta, start_sync, start_prev} <= {start, start_meta, start_sync};
 
     assign start_request = start_sync & ~start_prev;
@@ -83,7 +97,7 @@ module stim_fsm (
 
     // Counter and flag are cleared while the monitor is off. The count stops
     // at the flag, so a late STEP can never raise the anodic target.
-    assign step_clear_n = rst_n & en_mon;
+    assign step_clear_n = reset_n & en_mon;
 
     always_ff @(posedge step or negedge step_clear_n)
         if (!step_clear_n) begin
@@ -94,8 +108,8 @@ module stim_fsm (
             flag  <= (count + 3'd1 == target);
         end
 
-    always_ff @(posedge step or negedge rst_n)
-        if (!rst_n) step_toggle <= 1'b0;
+    always_ff @(posedge step or negedge reset_n)
+        if (!reset_n) step_toggle <= 1'b0;
         else        step_toggle <= ~step_toggle;
 
     // -----------------------------------------------------------------------
@@ -105,8 +119,8 @@ module stim_fsm (
     logic flag_meta, flag_sync;
     logic toggle_meta, toggle_sync, toggle_prev, step_seen;
 
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) begin
             {flag_meta, flag_sync}                  <= 2'b00;
             {toggle_meta, toggle_sync, toggle_prev} <= 3'b000;
         end else begin
@@ -151,8 +165,8 @@ module stim_fsm (
 
     // The timer counts cycles in a state; in a phase it restarts on each
     // STEP, so it is the per-step watchdog.
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) begin
             state  <= OFF;
             timer  <= 7'd0;
             target <= 3'd0;
@@ -183,8 +197,8 @@ module stim_fsm (
     // cuts the active pair directly, without waiting for the clock.
     logic p1_q, n1_q, p2_q, n2_q;
 
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) begin
             {p1_q, n1_q, p2_q, n2_q} <= 4'b0000;
             en_mon                   <= 1'b0;
             busy                     <= 1'b0;

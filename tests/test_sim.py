@@ -24,3 +24,189 @@ def test_hsa_start_up_file_is_passed_on(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     assert sim._spice_environment()["SPICE_USERINIT_DIR"] == str(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Logic model guard
+# ---------------------------------------------------------------------------
+
+MACRO = """\
+.model stim_logic d_cosim simulation="ivlng" sim_args=["{model}"]
+.subckt stim_macro A B
+ALOGIC [d_clk d_rstn d_start]
++ [d_p1 d_n1] stim_logic
+.ends stim_macro
+"""
+
+VVP_THREE_IN_TWO_OUT = """\
+S_0x1 .scope module, "stim_fsm" "stim_fsm" 2 1;
+    .port_info 0 /INPUT 1 "clk";
+    .port_info 1 /INPUT 2 "code";
+    .port_info 2 /OUTPUT 1 "p1";
+    .port_info 3 /OUTPUT 1 "n1";
+"""
+
+
+def write_case(folder, vvp_text):
+    model = folder / "stim_fsm.vvp"
+    macro = folder / "macro.spice"
+    source = folder / "stim_fsm.sv"
+    source.write_text("module stim_fsm; endmodule\n")
+    if vvp_text is not None:
+        model.write_text(vvp_text)
+    macro.write_text(MACRO.format(model=model))
+    return macro, source
+
+
+def test_macro_ports_are_counted_across_continuation_lines(tmp_path):
+    macro, _ = write_case(tmp_path, VVP_THREE_IN_TWO_OUT)
+    path, inputs, outputs = sim.cosim_ports(macro.read_text())
+    assert (path, inputs, outputs) == (str(tmp_path / "stim_fsm.vvp"), 3, 2)
+
+
+def test_vvp_port_widths_add_up():
+    assert sim.vvp_ports(VVP_THREE_IN_TWO_OUT) == (3, 2)
+
+
+def test_matching_logic_model_passes(tmp_path):
+    macro, source = write_case(tmp_path, VVP_THREE_IN_TWO_OUT)
+    sim.check_logic_model(macro, source)
+
+
+def test_missing_logic_model_stops_the_run(tmp_path):
+    macro, source = write_case(tmp_path, None)
+    with pytest.raises(sim.SimulationError, match="missing"):
+        sim.check_logic_model(macro, source)
+
+
+def test_port_count_mismatch_stops_the_run(tmp_path):
+    vvp = VVP_THREE_IN_TWO_OUT.replace('/OUTPUT 1 "n1"', '/OUTPUT 2 "n1"')
+    macro, source = write_case(tmp_path, vvp)
+    with pytest.raises(sim.SimulationError, match="3 inputs and 3 outputs"):
+        sim.check_logic_model(macro, source)
+
+
+def test_logic_model_older_than_its_source_stops_the_run(tmp_path):
+    import os
+    macro, source = write_case(tmp_path, VVP_THREE_IN_TWO_OUT)
+    model = tmp_path / "stim_fsm.vvp"
+    os.utime(model, (1_000_000, 1_000_000))
+    with pytest.raises(sim.SimulationError, match="older"):
+        sim.check_logic_model(macro, source)
+
+
+def test_garbled_logic_model_stops_the_run(tmp_path):
+    macro, source = write_case(tmp_path, "not a vvp file\n")
+    with pytest.raises(sim.SimulationError, match="no ports"):
+        sim.check_logic_model(macro, source)
+
+
+def test_built_macro_matches_its_logic_model():
+    if not (sim.ROOT / "build" / "rtl" / "stim_fsm.vvp").is_file():
+        pytest.fail("build/rtl/stim_fsm.vvp is missing; the test target runs make first")
+    sim.check_logic_model()
+
+
+# ---------------------------------------------------------------------------
+# End of a transient
+# ---------------------------------------------------------------------------
+
+CLEAN_STOP = """\
+Note: Compatibility modes selected: hs a
+Initial Transient Solution
+10: condition met: stop  when v(xdut.p1) > 0.775
+doAnalyses: pause requested
+"""
+
+STEPPED_OP = """\
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+10: condition met: stop  when v(xdut.p1) > 0.775
+doAnalyses: Too many iterations without convergence
+"""
+
+
+def test_clean_stop_passes():
+    sim.check_run_end(CLEAN_STOP, 100e-6, 400e-6, "anodic")
+
+
+def test_stale_operating_point_message_at_a_stop_passes():
+    sim.check_run_end(STEPPED_OP, 100e-6, 400e-6, "anodic")
+
+
+def test_iteration_limit_without_a_stepped_operating_point_fails():
+    log = CLEAN_STOP.replace("pause requested", "Too many iterations without convergence")
+    with pytest.raises(sim.SimulationError, match="Too many iterations"):
+        sim.check_run_end(log, 100e-6, 400e-6, "anodic")
+
+
+def test_failed_step_without_a_stop_fails():
+    log = STEPPED_OP.replace("10: condition met: stop  when v(xdut.p1) > 0.775\n", "")
+    with pytest.raises(sim.SimulationError):
+        sim.check_run_end(log, 100e-6, 400e-6, "busy")
+
+
+def test_timestep_too_small_at_a_stop_fails():
+    log = STEPPED_OP.replace("Too many iterations without convergence",
+                             "TRAN:  Timestep too small")
+    with pytest.raises(sim.SimulationError, match="Timestep too small"):
+        sim.check_run_end(log, 100e-6, 400e-6, "busy")
+
+
+def test_run_short_of_its_bound_fails():
+    log = "Initial Transient Solution\n"
+    with pytest.raises(sim.SimulationError, match="before its bound"):
+        sim.check_run_end(log, 300e-6, 400e-6, "end")
+    sim.check_run_end(log, 400e-6, 400e-6, "end")
+
+
+def test_search_run_without_its_stop_fails():
+    with pytest.raises(sim.SimulationError, match="anodic phase never started"):
+        sim.check_run_end("Initial Transient Solution\n", 400e-6, 400e-6, "anodic")
+
+
+# ---------------------------------------------------------------------------
+# Nets inside the core
+# ---------------------------------------------------------------------------
+
+SCHEMATIC_CORE = """\
+.subckt monitor_core TAIL VREF IBIAS EN RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMPOUT VDD VSS
+XMIRROR TAIL VM EN IBIAS VDD VSS mirror_chain
+.ends monitor_core
+"""
+
+EXTRACTED_CORE = """\
+.subckt monitor_core TAIL VREF IBIAS EN RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMPOUT VDD VSS
+X0 xmirror_source xmirror_gate xmirror_drain VDD sky130_fd_pr__pfet_01v8 w=2 l=5
+.ends monitor_core
+"""
+
+
+def test_core_net_on_the_schematic_keeps_the_hierarchy(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mirror_chain TAIL OUT EN IBIAS VDD VSS\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert sim.core_net("xmirror.gate") == "v(xdut.xstim.xmonitor.xcore.xmirror.gate)"
+
+
+def test_core_net_on_the_extraction_is_flat(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_CORE)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert sim.core_net("xmirror.gate") == "v(xdut.xstim.xmonitor.xcore.xmirror_gate)"
+
+
+def test_core_net_missing_from_the_extraction_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_CORE)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(sim.SimulationError):
+        sim.core_net("xcomp.pb")
+
+
+def test_core_net_on_a_listed_schematic_core_keeps_the_hierarchy(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_CORE)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert sim.core_net("xmirror.gate") == "v(xdut.xstim.xmonitor.xcore.xmirror.gate)"

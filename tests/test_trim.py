@@ -62,3 +62,52 @@ def test_wrong_step_count_is_no_measurement():
         trim.cathodic_nc(pair(16.0, 16.0, steps=6))
     with pytest.raises(MeasureError):
         trim.worst_error_pct(Pair(7, [Phase(0, 1, 7, 16.0, True)]))
+
+
+# ---------------------------------------------------------------------------
+# Bracket search against the binary search
+# ---------------------------------------------------------------------------
+
+def batched(function, stages):
+    def charges_at(codes):
+        stages.append(list(codes))
+        return {code: function(code) for code in codes}
+    return charges_at
+
+
+@pytest.mark.parametrize("offset", [x / 20 for x in range(140, 420, 3)])
+@pytest.mark.parametrize("slope", [0.25, 0.4, 0.6])
+def test_bracket_search_lands_where_the_binary_search_does(offset, slope):
+    function = lambda code: offset / 2 + slope * code + 0.002 * code ** 2
+    stages = []
+    code, _, count = trim.bracket_search(batched(function, stages))
+    assert code == trim.search_trim(function)[0]
+    assert count == len(stages)
+
+
+def test_bracket_search_takes_two_stages_when_the_prediction_holds():
+    # charge proportional to node capacitance, as the prediction assumes
+    function = lambda code: 15.0 * (trim.UNITS_AT_MID + code - 16) / trim.UNITS_AT_MID
+    stages = []
+    code, _, count = trim.bracket_search(batched(function, stages))
+    assert code == trim.search_trim(function)[0]
+    assert stages[0] == [16]
+    assert count == 2
+
+
+def test_bracket_search_stops_at_the_range_ends():
+    assert trim.bracket_search(batched(linear(20.0), []))[0] == 0
+    assert trim.bracket_search(batched(linear(2.0), []))[0] == 31
+
+
+def test_prediction_stays_inside_the_range():
+    assert trim.predicted_code(1.0) == 30
+    assert trim.predicted_code(1000.0) == 0
+
+
+def test_predicted_nearest_rounds_and_stays_in_range():
+    charge = 16.0 / (1 + 2.6 / trim.UNITS_AT_MID)   # target lies 2.6 codes above mid
+    assert trim.predicted_nearest(charge) == 19
+    assert trim.predicted_code(charge) == 18
+    assert trim.predicted_nearest(1.0) == 31
+    assert trim.predicted_nearest(1000.0) == 0

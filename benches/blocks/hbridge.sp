@@ -1,10 +1,7 @@
 hbridge testbench
 * ---------------------------------------------------------------------------
-* hbridge.sp -- bridge with four level shifters, phases and leakage
+* hbridge.sp -- bridge, shifters and tail diode: phases and leakage
 * ---------------------------------------------------------------------------
-.include kit.spice
-.include ../../cells/hbridge.spice
-.include ../../cells/level_shifter.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -15,8 +12,11 @@ VST    vst   0 {vstore}
 VSTB   vst   vst_b 0
 VSTS   vst   vst_s 0
 
-IBIAS  vdd   ibias 200n
-XMBIAS ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+IBIAS  vdd   ibias 50n
+XMBIAS ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Monitor node stand-in, V_m at mid-swing for the three mirrors
+VVM    vm    0 0.17
 
 * ---------------------------------------------------------------------------
 * Normal operation: rest, cathodic, rest, anodic, rest
@@ -39,6 +39,7 @@ XLP2 in_p2  out_p2 g_p2    vdd vst_s 0 level_shifter
 XLN2 in_n2  g_n2   outb_n2 vdd vst_s 0 level_shifter
 
 XHB  vst_b e1 e2 tail g_p1 g_n1 g_p2 g_n2 0 hbridge
+XMC  tail  vm vdd ibias vdd 0 mirror_chain
 
 * electrode, positive current from E2 to E1 (cathodic)
 VEL  e2    e2_el 0
@@ -56,6 +57,7 @@ XRP2 0      out_rp2 g_rp2    0 vst_r 0 level_shifter
 XRN2 0      g_rn2   outb_rn2 0 vst_r 0 level_shifter
 
 XHBR vst_r e1_r e2_r tail_r g_rp1 g_rn1 g_rp2 g_rn2 0 hbridge
+XMCR tail_r vm 0 0 0 0 mirror_chain
 VELR e2_r   e2_rel 0
 RELR e2_rel e1_r   100k
 
@@ -79,6 +81,7 @@ XDP2  in_dp2  out_dp2 g_dp2    vdd_d vst 0 level_shifter
 XDN2  in_dn2  g_dn2   outb_dn2 vdd_d vst 0 level_shifter
 
 XHBD  vst e1_d e2_d tail_d g_dp1 g_dn1 g_dp2 g_dn2 0 hbridge
+XMCD  tail_d vm vdd_d ibias vdd_d 0 mirror_chain
 VELD  e2_d    e2_del 0
 RELD  e2_del  e1_d   100k
 
@@ -171,11 +174,13 @@ if (i_cathodic_ua > 1) & (i_anodic_ua > 1)
   print ron_p1_ohm ron_n1_ohm ron_p2_ohm ron_n2_ohm pullup_phase_na
 else
   echo "error: no electrode current in a phase, on-resistance not measured"
+  quit 1
 end
 
 foreach name p1_on p1_off n1_off n1_on p2_on p2_off n2_off n2_on
   if $name < 0
     echo "error: shifter delay $name not found"
+    quit 1
   else
     let delay_{$name}_ns = $name*1e9
     print delay_{$name}_ns
@@ -186,9 +191,10 @@ print leak_bridge_na leak_shifters_na leak_rest_na
 print vdd_ramp_gate_drop_mv vdd_ramp_electrode_peak_na vdd_drop_gate_drop_mv vdd_drop_electrode_na
 if release < 0
   echo "error: P2 gate never returned high after VDD dropped"
-else
-  let vdd_drop_release_us = release*1e6
-  print vdd_drop_release_us
+  quit 1
 end
+let vdd_drop_release_us = release*1e6
+print vdd_drop_release_us
+quit 0
 .endc
 .end

@@ -1,112 +1,203 @@
 mirror_chain testbench
 * ---------------------------------------------------------------------------
-* mirror_chain.sp -- division ratio, wake-up and idle supply
+* mirror_chain.sp -- division ratio, wake-up and supply current
 * ---------------------------------------------------------------------------
-.include kit.spice
-.include ../../cells/mirror_chain.spice
 
 * Supplies and bias
-Vdd VDD 0 {vdd}
-Ibias 0 IBIAS dc 200n
-XB IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The bias current and the enable buffer have supplies of their own, so
+* VVDD carries the mirror current alone.
+VVDD   vdd_source 0 {vdd}
+RVDD   vdd_source vdd 10
+VAUX   aux 0 {vdd}
+IBIAS  aux ibias 50n
+XMBIAS ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tail diode stand-in
-* Phase 1 starts after 1 ms of rest, phase 2 after 53 us of interphase.
-Itail 0 TAIL dc 35u pwl(0 0 1m 0 1.00005m 35u 1.2m 35u 1.20005m 0
-+ 1.253m 0 1.25305m 35u)
-XT TAIL TAIL 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=129 mult=129
-+ ad=1 as=1 pd=5 ps=5
+* Phase sequence
+* The DC sweep sees the dc values, with the monitor on. Every phase turns
+* the bridge and the monitor on together. The first wakes from the settled
+* disabled state and ends with EN and the tail current together, the second
+* follows a 53 us interphase and ends as the HOLD state does, with the tail
+* current stopping 13 us before EN falls, and the third follows that.
+ITAIL  0 tail dc 35u pwl(0 0  20u 0  20.05u 35u  220u 35u  220.05u 0
++ 273u 0  273.05u 35u  473u 35u  473.05u 0  539u 0  539.05u 35u)
+VENS   en_source 0 dc {vdd} pwl(0 0  20u 0  20.001u {vdd}  220u {vdd}  220.001u 0
++ 273u 0  273.001u {vdd}  486u {vdd}  486.001u 0  539u 0  539.001u {vdd})
+XEN    en_source 0 0 aux aux en sky130_fd_sc_hd__buf_2
 
-* Enable, hd-like edges
-Ven EN 0 dc {vdd} pwl(0 0 1m 0 1.000001m {vdd} 1.2m {vdd} 1.200001m 0
-+ 1.253m 0 1.253001m {vdd})
-
-* Output held at mid-swing
-* The source sits directly on OUT. A series resistor turns the 1 uV node
+* Output held at mid-swing of V_m
+* The source sits directly on OUT, because a series resistor turns the node
 * tolerance into nanoamps of noise on a 2 nA reading.
-Vout OUT 0 0.17
+VOUT   out 0 0.17
 
-XMC TAIL OUT EN IBIAS VDD 0 mirror_chain
+.csparam vdd_level = {vdd}
+
+XMC    tail out en ibias vdd 0 mirror_chain
 
 .control
 set num_threads=1
-option klu
-option abstol=1e-15 reltol=1e-5 vntol=1e-9
+* Gear integration, because trapezoidal ringing puts tens of nanoamps of
+* point-to-point noise on the 2 nA output current.
+option abstol=1e-15 reltol=1e-5 vntol=1e-9 method=gear
 
+* ---------------------------------------------------------------------------
 * Division ratio
-save i(vout) v(xmc.gate) v(xmc.hold)
-dc itail 23u 40u 1u
+* ---------------------------------------------------------------------------
+
+save i(vout) v(tail) v(xmc.gate) v(xmc.hold)
+dc ITAIL 23u 40u 1u
 let tail_current = 23e-6 + 1e-6*vector(18)
-let ratio = tail_current/i(vout)
-let iout_na = 1e9*i(vout)
-let offset_mv = 1000*(v(xmc.hold) - v(xmc.gate))
-let ratio_23 = ratio[0]
-let ratio_35 = ratio[12]
-let ratio_40 = ratio[17]
-let iout_35 = iout_na[12]
-let offset_23 = offset_mv[0]
-let offset_35 = offset_mv[12]
-let offset_40 = offset_mv[17]
-echo "ratio_23ua = $&ratio_23"
-echo "ratio_35ua = $&ratio_35"
-echo "ratio_40ua = $&ratio_40"
-echo "iout_35ua_na = $&iout_35"
-echo "hold_offset_23ua_mv = $&offset_23"
-echo "hold_offset_35ua_mv = $&offset_35"
-echo "hold_offset_40ua_mv = $&offset_40"
+let iout = i(vout)
+if iout[0] <= 0 or iout[12] <= 0 or iout[17] <= 0
+  echo "error: no output current in the DC sweep"
+  quit 1
+end
+let ratio = tail_current/iout
+let offset = 1000*(v(xmc.hold) - v(xmc.gate))
+let ratio_23ua = ratio[0]
+let ratio_35ua = ratio[12]
+let ratio_40ua = ratio[17]
+let iout_35ua_na = 1e9*iout[12]
+let hold_offset_23ua_mv = offset[0]
+let hold_offset_40ua_mv = offset[17]
+echo "ratio_23ua = $&ratio_23ua"
+echo "ratio_35ua = $&ratio_35ua"
+echo "ratio_40ua = $&ratio_40ua"
+echo "iout_35ua_na = $&iout_35ua_na"
+let tail_35ua_v = v(tail)[12]
+echo "tail_35ua_v = $&tail_35ua_v"
+echo "hold_offset_23ua_mv = $&hold_offset_23ua_mv"
+echo "hold_offset_40ua_mv = $&hold_offset_40ua_mv"
 destroy all
 
-* Wake-up and idle supply
-save i(vout) i(vdd)
-tran 10n 1.46m 0 0.1u
+* ---------------------------------------------------------------------------
+* Wake-up from rest and from interphase
+* ---------------------------------------------------------------------------
+
+save i(vout) i(vvdd) v(en) v(xmc.gate)
+tran 10n 740u 0 0.2u
+
 let iout = i(vout)
-let idd = -i(vdd)
-let final1 = 0
-let final2 = 0
-meas tran final1 avg iout from=1.15m to=1.199m
-meas tran final2 avg iout from=1.41m to=1.459m
-if final1 <= 0 or final2 <= 0
-  echo "error: no output current in a phase"
-  quit 1
+let idd = -i(vvdd)
+let gate = v(xmc.gate)
+let en_half = vdd_level/2
+let gate_band = 8.617e-5*(273.15 + @rvdd[temp])*ln(1.02)
+let wake_rest_us = -1
+let wake_gap_us = -1
+let wake_hold_gap_us = -1
+let gate_wake_rest_us = -1
+let gate_wake_gap_us = -1
+let gate_wake_hold_gap_us = -1
+let final_1 = 0
+let final_2 = 0
+let final_3 = 0
+
+* Output current within 2 %, stage-2 gate within U_T*ln(1.02) of its final
+* value, which is the same 2 % or better for any slope factor. Each phase
+* takes its final value from the last 70 us before its tail current stops.
+foreach phase 1 2 3
+  let start = -1
+  meas tran start when v(en)=$&en_half rise=$phase > /dev/null
+  if start < 0
+    echo "error: EN never rises for phase $phase"
+    quit 1
+  end
+  let stop = 219u
+  if $phase = 2
+    let stop = 472u
+  end
+  if $phase = 3
+    let stop = 738u
+  end
+  let from = stop - 70u
+  let final = 0
+  let gate_final = 0
+  meas tran final avg iout from=$&from to=$&stop > /dev/null
+  meas tran gate_final avg gate from=$&from to=$&stop > /dev/null
+  if final <= 0
+    echo "error: no output current in phase $phase"
+    quit 1
+  end
+  let final_{$phase} = final
+  let window = (time gt start) * (time lt stop)
+  let error = window * abs(iout/final - 1)
+  let gate_error = window * abs(gate - gate_final)/gate_band
+  let settle = -1
+  let gate_settle = -1
+  meas tran settle when error=0.02 cross=last > /dev/null
+  meas tran gate_settle when gate_error=1 cross=last > /dev/null
+  if settle < start or gate_settle < start
+    echo "error: phase $phase never settles"
+    quit 1
+  end
+  if $phase = 1
+    let wake_rest_us = 1e6*(settle - start)
+    let gate_wake_rest_us = 1e6*(gate_settle - start)
+    let charge_start_1 = start
+  end
+  if $phase = 2
+    let wake_gap_us = 1e6*(settle - start)
+    let gate_wake_gap_us = 1e6*(gate_settle - start)
+    let charge_start_2 = start
+  end
+  if $phase = 3
+    let wake_hold_gap_us = 1e6*(settle - start)
+    let gate_wake_hold_gap_us = 1e6*(gate_settle - start)
+    let charge_start_3 = start
+  end
 end
 
-* last time the error falls through 2% in each phase
-let win1 = (time gt 1.00001m) * (time lt 1.199m)
-let win2 = (time gt 1.25301m) * (time lt 1.459m)
-let err1 = win1 * abs(iout/final1 - 1)
-let err2 = win2 * abs(iout/final2 - 1)
-let settle1 = 0
-let settle2 = 0
-meas tran settle1 when err1=0.02 cross=last
-meas tran settle2 when err2=0.02 cross=last
-if settle1 <= 0 or settle2 <= 0
-  echo "error: output current never settles within 2%"
+* gate drift through the HOLD cycles, from the tail stop to EN fall
+let gate_before_hold = -1
+let gate_after_hold = -1
+meas tran gate_before_hold find v(xmc.gate) at=472.9u > /dev/null
+meas tran gate_after_hold find v(xmc.gate) at=485.9u > /dev/null
+if gate_before_hold < 0 or gate_after_hold < 0
+  echo "error: no gate voltage around the HOLD cycles"
   quit 1
 end
+let hold_drift_mv = 1000*(gate_after_hold - gate_before_hold)
 
+* supply current and charge of the first 50 us
 let idle_rest = -1
 let idle_gap = -1
-let charge1 = -1
-let charge2 = -1
-meas tran idle_rest avg idd from=0.8m to=1m
-meas tran idle_gap avg idd from=1.21m to=1.253m
-meas tran charge1 integ iout from=1m to=1.05m
-meas tran charge2 integ iout from=1.253m to=1.303m
-if idle_rest = -1 or idle_gap = -1 or charge1 <= 0 or charge2 <= 0
+let active = -1
+let charge_1 = -1
+let charge_2 = -1
+let charge_3 = -1
+let charge_stop_1 = charge_start_1 + 50u
+let charge_stop_2 = charge_start_2 + 50u
+let charge_stop_3 = charge_start_3 + 50u
+meas tran idle_rest avg idd from=5u to=19u > /dev/null
+meas tran idle_gap avg idd from=230u to=272u > /dev/null
+meas tran active avg idd from=150u to=219u > /dev/null
+meas tran charge_1 integ iout from=$&charge_start_1 to=$&charge_stop_1 > /dev/null
+meas tran charge_2 integ iout from=$&charge_start_2 to=$&charge_stop_2 > /dev/null
+meas tran charge_3 integ iout from=$&charge_start_3 to=$&charge_stop_3 > /dev/null
+if idle_rest <= 0 or idle_gap <= 0 or active <= 0 or charge_1 <= 0 or charge_2 <= 0 or charge_3 <= 0
   echo "error: supply or charge measurement failed"
   quit 1
 end
 
-let wake_rest = 1e6*(settle1 - 1m)
-let wake_gap = 1e6*(settle2 - 1.253m)
-let charge_diff = 100*(charge2/charge1 - 1)
-let rest_na = 1e9*idle_rest
-let gap_na = 1e9*idle_gap
-echo "wake_rest_us = $&wake_rest"
-echo "wake_gap_us = $&wake_gap"
-echo "wake_charge_diff_pct = $&charge_diff"
-echo "idle_rest_na = $&rest_na"
-echo "idle_gap_na = $&gap_na"
+* early charge against the settled current, in percent of 50 us
+let wake_charge_rest_pct = 100*(charge_1/(50u*final_1) - 1)
+let wake_charge_gap_pct = 100*(charge_2/(50u*final_2) - 1)
+let wake_charge_hold_gap_pct = 100*(charge_3/(50u*final_3) - 1)
+let idle_rest_na = 1e9*idle_rest
+let idle_gap_na = 1e9*idle_gap
+let active_na = 1e9*active
+echo "wake_rest_us = $&wake_rest_us"
+echo "wake_gap_us = $&wake_gap_us"
+echo "wake_hold_gap_us = $&wake_hold_gap_us"
+echo "gate_wake_rest_us = $&gate_wake_rest_us"
+echo "gate_wake_gap_us = $&gate_wake_gap_us"
+echo "gate_wake_hold_gap_us = $&gate_wake_hold_gap_us"
+echo "wake_charge_rest_pct = $&wake_charge_rest_pct"
+echo "wake_charge_gap_pct = $&wake_charge_gap_pct"
+echo "wake_charge_hold_gap_pct = $&wake_charge_hold_gap_pct"
+echo "hold_drift_mv = $&hold_drift_mv"
+echo "idle_rest_na = $&idle_rest_na"
+echo "idle_gap_na = $&idle_gap_na"
+echo "active_na = $&active_na"
+quit 0
 .endc
 .end

@@ -1,48 +1,58 @@
-trim_capacitor testbench
+trim_capacitor -- monitor node capacitance against trim code
 * ---------------------------------------------------------------------------
 * trim_capacitor.sp -- monitor node capacitance against trim code
 * ---------------------------------------------------------------------------
-.include kit.spice
-.include ../../cells/trim_capacitor.spice
-.include ../../cells/reset_switch.spice
 
-Vdd VDD 0 {vdd}
+* ---------------------------------------------------------------------------
+* Supply, bias and trim code
+* ---------------------------------------------------------------------------
 
-* Trim code, set per run
-Vtrim4 TRIM4 0 0
-Vtrim3 TRIM3 0 0
-Vtrim2 TRIM2 0 0
-Vtrim1 TRIM1 0 0
-Vtrim0 TRIM0 0 0
+VVDD    vdd_source 0 {vdd}
+RVDD    vdd_source vdd 10
+IBIAS   vdd ibias 50n
+XMBIAS  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRV_EN vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
+* code set by alter before each run
+VTRIM4  trim4 0 0
+VTRIM3  trim3 0 0
+VTRIM2  trim2 0 0
+VTRIM1  trim1 0 0
+VTRIM0  trim0 0 0
+
+* ---------------------------------------------------------------------------
 * Array alone
-* charged from 0 V by a constant 20 nA; C is taken from the ramp slope
-Iarray 0 ARRAY pwl(0 0 0.1u 0 0.101u 20n)
-XARRAY ARRAY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_capacitor
+* ---------------------------------------------------------------------------
 
+IARRAY  0 array pwl(0 0 0.1u 0 0.101u 20n)
+XARRAY  array trim4 trim3 trim2 trim1 trim0 0 trim_capacitor
+
+* ---------------------------------------------------------------------------
 * Loaded monitor node
-Inode 0 NODE pwl(0 0 0.1u 0 0.101u 20n)
-XNODE NODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_capacitor
+* ---------------------------------------------------------------------------
 
-* mirror output unit drain, idle
-XMIRROR NODE VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The node carries what monitor_core puts on V_m: mirror output, array,
+* reset switch, comparator input and the 20 fF wire estimate. The tail is
+* held at 0 V, so the mirror output unit only adds its junction.
+INODE   0 node pwl(0 0 0.1u 0 0.101u 20n)
+VTAIL   tail 0 0
+XMIRROR tail node en ibias vdd 0 mirror_chain
+XNODE   node trim4 trim3 trim2 trim1 trim0 0 trim_capacitor
+XCMP    node vref cmpout en ibias vdd 0 comparator
+XOS     cmpout en step reset_pulse ibias vdd 0 one_shot
+CWIRE   node 0 20f
+
+* reference for the comparator
+VVREF   vref_source 0 0.34
+RVREF   vref_source vref 10k
 
 * reset switch, released before the ramp starts
-Vreset RESET 0 pwl(0 {vdd} 50n {vdd} 51n 0)
-XRESET NODE RESET 0 reset_switch
-
-* comparator PMOS input, about 12 fF of gate
-Vtail CTAIL 0 0.9
-XINPUT CTAIL NODE CTAIL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* wiring estimate
-Cwire NODE 0 20f
+VRESET  reset_source 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+RRESET  reset_source reset 2k
+XRESET  node reset 0 reset_switch
 
 .control
 set num_threads=1
-option klu
 
 op
 let supply = v(vdd)
@@ -67,21 +77,21 @@ foreach code 0 15 16 31
   alter vtrim0 dc = $&level0
 
   save v(array) v(node)
-  tran 1n 15u 0 10n
-  let array_low = 0
-  let array_high = 0
-  let node_low = 0
-  let node_high = 0
-  meas tran array_low when v(array)=0.01 rise=1
+  tran 1n 20u 0 10n
+
+  * 20 nA over 10 mV to 340 mV
+  let array_low = -1
+  let array_high = -1
+  let node_low = -1
+  let node_high = -1
+  meas tran array_low  when v(array)=0.01 rise=1
   meas tran array_high when v(array)=0.34 rise=1
-  meas tran node_low when v(node)=0.01 rise=1
-  meas tran node_high when v(node)=0.34 rise=1
+  meas tran node_low   when v(node)=0.01  rise=1
+  meas tran node_high  when v(node)=0.34  rise=1
   if array_low <= 0 or array_high <= 0 or node_low <= 0 or node_high <= 0
     echo "error: ramp did not cross at code $code"
     quit 1
   end
-
-  * 20 nA over 0.33 V, in fF
   let array_ff = 1e15*20n*(array_high - array_low)/0.33
   let node_ff = 1e15*20n*(node_high - node_low)/0.33
   set array_$code = "$&array_ff"
@@ -90,7 +100,7 @@ foreach code 0 15 16 31
 end
 
 let step_ff = $node_16 - $node_15
-let parasitic_ff = $node_16 - $array_16
+let extra_ff = $node_16 - $array_16
 let range_low = 100*($node_0/$node_16 - 1)
 let range_high = 100*($node_31/$node_16 - 1)
 echo "array_code0_ff = $array_0"
@@ -100,7 +110,7 @@ echo "node_code0_ff = $node_0"
 echo "node_code16_ff = $node_16"
 echo "node_code31_ff = $node_31"
 echo "node_step_15_16_ff = $&step_ff"
-echo "node_extra_ff = $&parasitic_ff"
+echo "node_extra_ff = $&extra_ff"
 echo "range_low_pct = $&range_low"
 echo "range_high_pct = $&range_high"
 .endc
