@@ -13,7 +13,7 @@ LOGIC   ?= $(BUILD)/logic
 # ngspice start-up file: HSPICE compatibility as the kit expects, one thread
 SPICEINIT := $(BUILD)/spice/.spiceinit
 
-.PHONY: all rtl logic-power bench pair crossings test clean print-hd-lib
+.PHONY: all rtl logic-power bench pair crossings layout-png test clean print-hd-lib
 
 all: rtl $(LOGIC)/stim_fsm.syn.v $(SPICEINIT) $(BUILD)/gds/monitor_core.gds \
      $(BUILD)/extracted/monitor_core.reduced.spice
@@ -53,6 +53,10 @@ $(BUILD)/gds/monitor_core.gds: $(wildcard layout/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/monitor_core.py $@
 
+# Picture of the drawn core for the documents, committed with its generator
+layout-png: $(BUILD)/gds/monitor_core.gds
+	$(PYTHON) layout/render.py $< doc/monitor_core.png
+
 # Magic's extraction with parallel units merged, the netlist the benches simulate
 $(BUILD)/extracted/monitor_core.reduced.spice: $(BUILD)/gds/monitor_core.gds $(wildcard cells/*.spice)
 	signoff extract signoff/monitor_core.toml monitor_core
@@ -86,17 +90,22 @@ crossings: all
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-# Unit tests, then signoff on every configuration; only SIGNOFF FAIL or
-# ERROR stops the run, and the pending list is printed either way.
+# Unit tests, then signoff on every configuration, side by side; only
+# SIGNOFF FAIL or ERROR stops the run, and the pending list is printed
+# either way.
 test: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1; \
-	  code=$$?; cat $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || status=1; \
-	  [ $$code -eq 0 ] || status=1; \
+	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff-$$name.code ) & \
+	done; wait; \
+	status=0; for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; \
+	  tail -n 1 $(BUILD)/signoff-$$name.log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || status=1; \
+	  [ "$$(cat $(BUILD)/signoff-$$name.code)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

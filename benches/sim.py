@@ -261,6 +261,7 @@ def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=()
         + " ".join(probes),
         _stop_line(until, conditions.vdd),
         f"tran 20n {stop_us:g}u 0 {MAX_STEP_NS:g}n",
+        "rusage time",
         f"write {raw_name}",
         ".endc",
         ".end",

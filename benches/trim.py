@@ -39,10 +39,11 @@ def search_trim(charge_at, target=TARGET_NC, bits=TRIM_BITS):
 
 MID_CODE = 1 << (TRIM_BITS - 1)
 
-# Node capacitance at mid-code over one array unit (about 0.39 pF over
-# 13.3 fF on the extracted core). It only places the first bracket and the
-# held pair; a wrong guess costs one more stage.
-UNITS_AT_MID = 30.0
+# Node capacitance at mid-code over one array unit on the extracted core,
+# from the charge slopes of the searches at the three corners (30 to 33).
+# It only places the first bracket and the held pair; a wrong guess costs
+# one more stage.
+UNITS_AT_MID = 33.0
 
 
 def predicted_position(charge_at_mid, target=TARGET_NC):

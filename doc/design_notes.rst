@@ -302,8 +302,17 @@ that wiring (8.5 to 60 fF per bit) sat in series with the bit on V_m. On the
 extracted array the step from code 7 to 8 was 28.9 fF against 12.5 fF, and
 the reach above code 16 fell to 31%. Every unit now has its own switch under
 its plate, and the gate tracks run between the rows, so each floating node
-carries about 1 fF and the steps stay within 8% of their mean. The larger
-unit (2.5 um) and 10 fixed units keep the node near 0.42 pF at code 16.
+carries about 1 fF and the steps stay within 8% of their mean. The unit grew
+to 2.5 um and the fixed plate shrank to whole units.
+
+7.3 Trim search off centre on the extraction
+--------------------------------------------
+
+With ten fixed units the code-7 charge at code 16 on the extracted core was
+18.0, 21.0 and 15.4 nC at tt, ss_cold and ff_hot, so the search would land
+near codes 12, 8 and 17, eight codes from the bottom at ss_cold. Seven fixed
+units gave 16.4, 19.1 and 14.0 nC, and the search chose codes 15, 11 and 21,
+at least 10 codes from either end.
 
 8. Phase Logic
 ==============
@@ -332,3 +341,99 @@ the supply figure counted VDD alone. In the mote the bias source draws from
 the core supply. The bias input is now 50 nA into one w=1 l=4 diode, so
 every w=1 l=4 copy in the blocks carries 50 nA, and the benches draw it from
 VDD, so it is inside ``core_na`` and printed apart as ``bias_na``.
+
+10. Sign-off Time
+=================
+
+10.1 Extracted core four times slower
+-------------------------------------
+
+Magic's extraction of the core holds about 930 devices, because every unit
+of every array and every dummy is a device of its own. A code-1 pair on it
+did not finish within 10 minutes on a loaded machine, where the schematic
+took about a minute. The benches now simulate the extraction with its
+parallel units merged into one instance with m=N and its shorted dummies
+dropped (146 devices, every wire capacitor kept), which ``signoff`` compares
+with the schematic before use. A code-1 pair took about 100 s of CPU, of
+which 85 s was device evaluation. KLU gave the same charges to five digits
+in slightly less time and is used.
+
+10.2 Benches timed out under their own parallel pairs
+-----------------------------------------------------
+
+In the first whole run on the extraction, 8 benches at a time each ran
+their pairs side by side, 20 ngspice processes on 8 cores, and ``codes``,
+``trim`` and ``supply`` ran past their time limits. The trim search now
+runs the held pair only for the code that the mid-code charge predicts
+(two serial stages, or three when the prediction is one code off), and the
+time limits were raised. The next whole run took 22.8 minutes and 164 CPU
+minutes.
+
+11. Corner Crossings
+====================
+
+The specification's ranges also allow corners that the lock does not hold.
+``make crossings`` ran each block's shortest bench on the schematics and one
+code-7 pair of the whole circuit on the extracted core at trim code 16, at
+the five crossings below (run of 2026-12-20, 22:59, 36 CPU minutes). No
+figure missed a row of ``signoff/stimulator.toml``, and every pair delivered
+seven counted steps in both phases. The trim search and the wake-up bench
+were not run at the crossings. The code-7 charge at code 16 ranges from
+13.8 to 19.8 nC. With the charge slope of the searches at the lock's
+corners (about 3% a code) that puts the code about 9 or more codes from
+either end, an estimate and not a search.
+
+The table below gives the crossings and the main figures, all at the
+crossing's own process, supplies, temperature and passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, VDD, VSTORE, temperature, passives
+     - Mirror ratio at 35 uA
+     - Bridge current, uA
+     - Comparator delay / loop, us
+     - Trim reach, %
+     - Code-7 charge at code 16, nC
+   * - ss_hot_low
+     - ss, 1.45 V, 3.5 V, 70 C, high
+     - 16,551
+     - 24.0
+     - 0.83 / 1.35
+     - -56.4 / +52.9
+     - 19.84 / 19.83
+   * - ff_cold_high
+     - ff, 1.65 V, 4.5 V, 0 C, low
+     - 16,485
+     - 33.8
+     - 0.75 / 1.19
+     - -57.6 / +53.9
+     - 13.98 / 13.97
+   * - ff_hot_low
+     - ff, 1.45 V, 3.5 V, 70 C, low
+     - 16,546
+     - 24.7
+     - 0.71 / 1.10
+     - -55.4 / +51.9
+     - 14.44 / 14.38
+   * - ss_passives_low
+     - ss, 1.45 V, 3.5 V, 0 C, low
+     - 16,621
+     - 23.7
+     - 0.89 / 1.33
+     - -56.7 / +53.0
+     - 13.83 / 13.85
+   * - ff_passives_high
+     - ff, 1.65 V, 4.5 V, 70 C, high
+     - 16,456
+     - 34.1
+     - 0.71 / 1.25
+     - -59.1 / +55.4
+     - 19.42 / 19.38
+
+The slowest switch was 630 Ohm (ss_hot_low), the slowest shifter edge 8.9
+ns, the reset residual at most 1.23 mV, and the one-shot pulse 0.37 to 0.54
+us. In the mirror's block bench the stage-2 gate settled within 5.7 us after
+a HOLD and interphase (ff_passives_high) and within 6.9 us in the case where
+EN and the tail stop together, which the phase logic never produces.

@@ -31,65 +31,82 @@ The signal path is shown below.
 ```
 
 The blocks are listed in the following table. Each is one hand-written SPICE
-subcircuit in `cells/`.
+subcircuit in `cells/`. The four blocks of `monitor_core` are drawn as one
+cell by `layout/monitor_core.py` (a klayout.db script with one module for
+each block's units), and every whole-macro bench simulates that drawn core's
+extraction.
 
 | Block            | Content                                                                  |
 |------------------|--------------------------------------------------------------------------|
-| `hbridge`        | four g5v0d10v5 switches, 129-unit tail diode, long-channel P-gate pull-ups |
+| `hbridge`        | four g5v0d10v5 switches, long-channel P-gate pull-ups                    |
 | `level_shifter`  | VDD to VSTORE cross-coupled shifter with input inverter (four used)       |
-| `mirror_chain`   | stage 1 from TAIL, stage 2 into V_m, replica hold of the stage-2 gate     |
-| `trim_capacitor` | fixed cap_mim_m3_1 plate and 5-bit binary array of 10 fF units            |
+| `mirror_chain`   | 129-unit tail diode, stage 1 and a tail detector, stage 2 of 387:3 units, replica hold and kick capacitor |
+| `trim_capacitor` | 7 fixed and 31 switched cap_mim_m3_1 units of 2.5 um, one switch under each unit |
 | `reset_switch`   | nfet_01v8 across V_m                                                      |
-| `comparator`     | PMOS-input five-transistor OTA, common-source stage, output inverter      |
+| `comparator`     | PMOS-input OTA with common-centroid pair and loads, gain stage, output inverter |
 | `one_shot`       | current-starved pulse, armed after its input was low, reset held while off |
-| `monitor`        | level above the five monitor blocks and the IBIAS diode                  |
+| `monitor_core`   | drawn level: mirror chain, trim array, reset switch and comparator, V_m inside |
+| `monitor`        | level above the core, the one-shot and the 50 nA IBIAS diode              |
 | `stimulator`     | analog top: bridge, shifters and monitor                                 |
-| `stim_fsm`       | phase sequencer, step counter, watchdog and clock gate (`rtl/`)          |
+| `stim_fsm`       | phase sequencer, step counter, watchdog, clock gate and reset synchronizer (`rtl/`) |
 
 ## 2. Results
 
-All figures below come from the schematic (every block as transistors, no
-layout extracted), in the run `signoff run signoff/stimulator.toml` of
-2026-12-20, and are met unless marked. The error model, the logic bench and
-flow, the layout and its extraction are not built yet, so their rows are
-not measured and stand in `signoff/pending`. The table gives each row with
-its limit.
+The figures below come from the run `signoff run signoff/stimulator.toml`
+of 2026-12-20 that started at 22:34, which ended SIGNOFF OPEN with every
+built row met, and from `signoff run signoff/monitor_core.toml` of the same
+evening (SIGNOFF PASS). In the first table every figure comes from the
+extracted core (Magic's extraction of `monitor_core`, reduced as section 3
+says) with the bridge, shifters, one-shot and logic buffers as schematics
+and the logic co-simulated. The error model, the logic bench and flow and
+the datasheet are not built yet, so their rows stand in `signoff/pending`.
 
 | Row                | Limit          | tt      | ss_cold | ff_hot  | Unit |
 |--------------------|----------------|---------|---------|---------|------|
 | function_typical (codes 0 to 7 failed) | 0 | 0   |         |         |      |
 | function_corners (codes 1, 2, 4, 7 failed) | 0 | 0 | 0     | 0       |      |
-| balance            | at most 0.2    | 0.0235  | 0.0195  | 0.0277  | nC   |
-| balance_stretch    | at most 0.1    | 0.0235  | 0.0195  | 0.0277  | nC   |
-| accuracy (after trim) | -5 to 5     | -0.935  | 0.584   | 0.590   | %    |
-| linearity          | at most 0.25   | 0.0015  | 0.0013  | 0.0019  | step |
-| wakeup             | at most 10     | 3.99    | 4.83    | 3.90    | us   |
-| wakeup_stretch     | at most 2      | 3.99 (missed) | 4.83 (missed) | 3.90 (missed) | us |
-| supply             | at most 200    | 60.4    |         |         | nA   |
-| leakage            | at most 5      |         |         | 0.094   | nA   |
+| balance            | at most 0.2    | 0.0027  | 0.0126  | 0.0154  | nC   |
+| balance_stretch    | at most 0.1    | 0.0027  | 0.0126  | 0.0154  | nC   |
+| accuracy (after trim) | -5 to 5     | -1.034  | -1.863  | 4.121   | %    |
+| linearity          | at most 0.25   | 0.0017  | 0.0027  | 0.0023  | step |
+| wakeup             | at most 10     | 5.49    | 9.28    | 5.69    | us   |
+| wakeup_stretch     | at most 2      | 5.49 (missed) | 9.28 (missed) | 5.69 (missed) | us |
+| supply             | at most 200    | 138.5   |         |         | nA   |
+| leakage            | at most 5      |         |         | 0.093   | nA   |
+| trim_margin (codes to the nearer end) | at least 8 | 15 | 11 | 10   |      |
+| open_electrode_fault / cathodic / anodic | 1, at most 307 us, 0 | 1, 300, 0 | 1, 300, 0 | 1, 300, 0 | |
+| power_loss_charge  | at most 2.29   | 0.104   | 0.059   | 0.127   | nC   |
+| power_loss_leg_current | at most 5  | 0.043   | 0.033   | 0.092   | nA   |
+| power-up charges (three orders) | at most 2.29 | below 1e-8 | below 1e-8 | below 1e-8 | nC |
 | accuracy_mismatch, spread_before_trim, model_agreement | | not built | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | |
 
-The same run gave the following supporting figures, all from the schematic.
 The trim search ran at 27 C, 4.3 V and 1.55 V on each corner's process,
-resistors and capacitors, and the code was then held at the corner's own
-conditions.
+resistors and capacitors (codes 15, 11 and 21), and the code was then held at
+the corner's own conditions. The code-7 charge at mid trim (code 16) was
+16.36, 19.06 and 14.03 nC. The supply figure holds 61.5 nA of analog current,
+50 nA of bias input and 27.0 nA of logic (OpenSTA, 48.6 nW at 1.8 V). The
+accuracy at ff_hot, 4.1%, is the row with the least margin: the code held
+from 27 C gives 3.1% more charge at 70 C and 4.5 V.
 
-| Figure                                   | tt      | ss_cold | ff_hot  | Unit |
-|------------------------------------------|---------|---------|---------|------|
-| Code-7 charge at mid trim (16), cathodic | 15.47   | 18.03   | 13.22   | nC   |
-| Code-7 charge at mid trim (16), anodic   | 15.49   | 18.04   | 13.25   | nC   |
-| Trim code found                          | 17      | 12      | 25      |      |
-| Codes from the nearer end of the range   | 14      | 12      | 6       |      |
-| Analog core current, 50 Hz cycle         | 40.3    |         |         | nA   |
-| Idle current between pairs               | 3.05    |         |         | nA   |
-| Logic current (OpenSTA, 36.2 nW at 1.8 V) | 20.1   |         |         | nA   |
+The block rows come from the leaf schematics in the same run. The drawn
+core's own row comes from its full extraction.
 
-Block testbenches (`make block`, schematic, tt) give a mirror ratio of
-16,568 at 35 uA, 0.387 pF on V_m at code 16 (-41% to +39% over the trim
-range), a comparator delay of 0.24 us and a step loop (crossing to V_m
-empty and comparator ready) of 0.74 us at 2.5 mV/us, switch resistances of
-463 Ohm (P) and 368 Ohm (N), and shifter delays under 6 ns.
+| Row                      | Limit            | tt      | ss_cold | ff_hot  | Unit |
+|--------------------------|------------------|---------|---------|---------|------|
+| mirror_ratio (35 uA)     | 15,809 to 17,473 | 16,523  | 16,621  | 16,456  |      |
+| mirror_ratio_spread (30 samples) | at most 0.03 | 0.0249 |     |         |      |
+| comparator_offset_sigma (30 samples) | at most 3 | 1.59 |    |         | mV   |
+| comparator_delay (2.5 mV/us) | at most 1.5  | 0.81    | 0.90    | 0.69    | us   |
+| step_loop (2.5 mV/us)    | at most 2.5      | 1.29    | 1.48    | 1.11    | us   |
+| one_shot_pulse           | 0.3 to 1         | 0.46    | 0.54    | 0.43    | us   |
+| trim_reach_low / high    | -40 / +40        | -58.6 / +54.9 | -60.1 / +56.3 | -55.3 / +51.8 | % |
+| bridge on-resistance P / N | at most 1000   | 463 / 393 | 522 / 504 | 481 / 406 | Ohm |
+| core_step_code16 (extracted core) | -25 to 25 | 1.4  | 17.4    | -9.3    | %    |
+
+`signoff/monitor_core.toml` also gives zero DRC errors in the kit's KLayout
+deck and in Magic, an LVS match, a core area of 56,210 um^2, and catches
+its planted layout fault.
 
 ## 3. Sign-off
 
@@ -99,26 +116,39 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`, which lists each row, cell and
 fault not built or not met yet, with its reason.
 
-The corners are those of the locked `signoff/stimulator.limits.toml`: tt
-(1.55 V, 4.3 V, 27 C), ss_cold (1.45 V, 3.5 V, 0 C, resistors and
-capacitors high) and ff_hot (1.65 V, 4.5 V, 70 C, low).
+Two configurations are judged. `signoff/stimulator.toml` holds the locked
+rows of the specification, the project's own rows on the blocks and the
+whole macro, and a planted circuit fault. Its corners are those of the
+locked `signoff/stimulator.limits.toml`: tt (1.55 V, 4.3 V, 27 C), ss_cold
+(1.45 V, 3.5 V, 0 C, resistors and capacitors high) and ff_hot (1.65 V,
+4.5 V, 70 C, low). `signoff/monitor_core.toml` judges the drawn core: DRC in
+the kit's KLayout deck and Magic, LVS, one row on the core alone and a
+planted layout fault, at the same three corners.
+
+The block benches simulate the leaf schematics. Every bench that
+instantiates `monitor_core` simulates its extraction, which Magic writes and
+`layout/reduce_extraction.py` reduces by merging parallel units and dropping
+shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
 ## 4. Quick Start
 
-On a fresh machine with the tools of section 5, two commands are enough.
-The first runs one code-7 stimulation pair at the typical corner and prints
-the charge and step count of each phase. The second runs the unit tests and
-the whole sign-off.
+On a fresh machine with the tools of section 5, run `make` before any
+`signoff sim`: it builds the logic model, the ngspice start-up file, the
+core's GDS and its reduced extraction. Two commands are then enough. The
+first runs the trim search at the typical corner and prints the code-7
+charge of both phases at that code and its error against 16 nC. The second
+runs the unit tests and the whole sign-off.
 
 ```
 make pair
 make test
 ```
 
-`make block B=comparator CORNER=tt` runs one block testbench of
-`benches/blocks/` at one corner, and
-`signoff sim signoff/stimulator.toml codes --corner tt` runs one sign-off
-bench at one corner.
+`make bench B=step_loop CORNER=ss_cold` runs one bench of
+`signoff/stimulator.toml` at one corner of the lock. `make crossings` runs
+each block's shortest bench and a code-7 pair at the crossings of the
+operating ranges (`crossings/crossings.toml`, outside CI), whose results
+are recorded in `doc/design_notes.rst`.
 
 ## 5. Tools
 
@@ -126,12 +156,13 @@ The build and benches use the following tools where they are installed.
 
 | Tool                 | Use                                                     |
 |----------------------|---------------------------------------------------------|
-| `signoff`            | sign-off of every row (required)                        |
+| `signoff`            | sign-off of every row, DRC, LVS and extraction (required) |
 | ngspice 45           | transistor benches, with d_cosim and Icarus's libvvp    |
 | Icarus Verilog 13    | the co-simulated logic and the activity run             |
 | Yosys with read_slang | synthesis of `stim_fsm` onto sky130_fd_sc_hd           |
 | OpenSTA              | logic power with the activity of one 50 Hz cycle        |
-| Python 3 with NumPy, SciPy and pytest | measurements, trim search and tests    |
+| Magic and Netgen     | extraction and LVS, run through `signoff`               |
+| Python 3 with NumPy, SciPy, pytest and klayout | measurements, trim search, layout script and tests |
 
 The SKY130 PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
 installs the Python packages into a virtual environment of its own and
@@ -164,6 +195,9 @@ minutes on two cores.
 
 ## 7. Documents
 
-- `doc/design_review.rst`: the review of the plan, with the failing case,
-  fix and covering run of each finding.
-- `doc/design_notes.rst`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: the reviews of the plan and of the first landing,
+  with the failing case, fix and covering run of each finding.
+- `doc/design_notes.rst`: each design failure met, with its cause and fix,
+  and the corner crossings.
+- `doc/monitor_core.png`: the drawn core, rendered from the GDS by
+  `make layout-png` (`layout/render.py`).
