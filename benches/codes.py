@@ -45,6 +45,8 @@ def main(argv=None):
     except (sim.SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(sim.cpu_summary())
     return 0
 
 

@@ -37,6 +37,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+# CPU seconds of every ngspice run of this process, for the bench's record
+CPU_SECONDS = []
+
+
+def cpu_summary():
+    return f"ngspice CPU time: {sum(CPU_SECONDS) / 60:.1f} min in {len(CPU_SECONDS)} runs"
+
+
 @dataclass
 class Conditions:
     """Process comes from the header; these may differ from the corner's."""
@@ -308,11 +316,16 @@ def run_deck(name, body):
     deck.write_text(f"{title}\n{circuit_text()}\n{rest}")
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=_spice_environment(),
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                   env=_spice_environment(), stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time, apart from the pairs beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS.append(usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode}; see {log}")
     for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small",
                     r"can't find model", r"unknown subckt"):
         match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
