@@ -282,6 +282,29 @@ reaches VDD/2, because the reset removes its input at once. The block bench
 reads the delay from a second comparator without the reset, and limits the
 time step to 20 ns so the runt is not stepped over.
 
+6.3 Reset residual read from a false start
+------------------------------------------
+
+The reset-switch bench started from an ``.ic`` that stands for a first reset
+after a long hold at 0.36 V. It drove the off bits' bottom plates below
+ground, and their recovery crept V_m up to 16.8 mV. The bench now holds the
+array in reset, charges it to 0.4 to 0.5 V, lets it float and resets it with
+a 0.3 us pulse: the residual is -0.7 to -1.3 mV.
+
+6.4 Double STEP stepped over at ff_hot
+--------------------------------------
+
+At 10 mV/us and ff_hot, with steps of up to 20 ns and the default
+truncation tolerance, the step-loop bench saw a second STEP after one
+crossing. With 2 ns steps, or with ``trtol=1``, the same one-shot gave one
+STEP per crossing, so the deck uses ``trtol=1`` and fails on a second STEP.
+
+6.5 Wake-up read through trapezoidal ringing
+--------------------------------------------
+
+With trapezoidal integration the mirror bench's 2 nA output carried 35 nA of
+point-to-point ringing, and every wake-up read 199 us. The bench uses Gear.
+
 7. Trim Array
 =============
 
@@ -367,7 +390,8 @@ their pairs side by side, 20 ngspice processes on 8 cores, and ``codes``,
 runs the held pair only for the code that the mid-code charge predicts
 (two serial stages, or three when the prediction is one code off), and the
 time limits were raised. The next whole run took 22.8 minutes and 164 CPU
-minutes.
+minutes, and ``.ci/run`` on a clean clone, with both configurations side by
+side, 19.0 minutes and 138 CPU minutes.
 
 11. Corner Crossings
 ====================

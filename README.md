@@ -54,8 +54,9 @@ extraction.
 
 The figures below come from the run `signoff run signoff/stimulator.toml`
 of 2026-12-20 that started at 22:34, which ended SIGNOFF OPEN with every
-built row met, and from `signoff run signoff/monitor_core.toml` of the same
-evening (SIGNOFF PASS). In the first table every figure comes from the
+built row met (the clean-clone CI run of 23:34 gave the same figures), and
+from `signoff run signoff/monitor_core.toml` of the same evening (SIGNOFF
+PASS). In the first table every figure comes from the
 extracted core (Magic's extraction of `monitor_core`, reduced as section 3
 says) with the bridge, shifters, one-shot and logic buffers as schematics
 and the logic co-simulated. The error model, the logic bench and flow and
@@ -176,22 +177,42 @@ a 100 kOhm electrode, and starts each pair from the settled disabled state.
 The logic runs in Icarus through d_cosim, and every logic input and output
 passes a sky130_fd_sc_hd buffer at transistor level. Because d_cosim does
 not survive an ngspice reset, each pair is one ngspice run, and the benches
-that need several pairs are commands. The table gives the CPU time of one
-run at the bench's slowest corner.
+that need several pairs are commands that run their pairs side by side, one
+process and one folder a pair. The trim bench reaches the binary search's
+code in two or three serial stages: the code-16 charge, then the two codes
+around the predicted target beside the held pair at the predicted code.
 
-| Bench       | Kind                | Corners        | Content                                                  | CPU, slowest corner |
-|-------------|---------------------|----------------|----------------------------------------------------------|---------------------|
-| `codes_all` | command, one run per pair | tt       | codes 0 to 7, both phases, failed codes                  | 10.0 min (tt)       |
-| `codes`     | command, one run per pair | every    | codes 1, 2, 4, 7, failed codes, balance and INL          | 8.1 min (ss_cold)   |
-| `trim`      | command             | every          | binary search and bracket compare, then code 7 held      | 11.4 min (ss_cold)  |
-| `wakeup`    | command             | every          | code-1 pair, mirror output and comparator tail current within 2% of final, from rest and from interphase | 0.9 min (ss_cold)   |
-| `supply`    | command             | tt             | code-7 pair and idle from one transient, logic from OpenSTA | 4.3 min (tt)     |
-| `leakage`   | deck                | ff_hot         | bridge at rest, storage current from a transient         | 0.2 min (ff_hot)    |
+The table gives each bench with its CPU time on the extracted core, summed
+over its corners and samples. For the command benches it is the CPU time of
+their ngspice runs, which each bench prints, from the clean-clone CI run of
+2026-12-20 at 23:34. For the decks it is the user time of `signoff sim
+signoff/stimulator.toml BENCH -j 1` over the bench's corners, measured the
+same evening.
 
-The CPU times are the wall times of single-threaded runs in the run of
-2026-12-20, with eight runs in parallel on eight cores. The whole sign-off
-took 13 minutes there, and needs about 72 CPU minutes in all, so about 36
-minutes on two cores.
+| Bench              | Kind    | Corners, samples | Content                                           | CPU, all corners |
+|--------------------|---------|------------------|---------------------------------------------------|------------------|
+| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 24.2 min |
+| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 39.0 min (ss_cold 15.1) |
+| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 38.1 min (ss_cold 15.5) |
+| `wakeup`           | command | every            | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final | 4.7 min |
+| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 5.8 min |
+| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 5.3 min |
+| `leakage`          | deck    | ff_hot           | bridge at rest, storage current                   | 0.3 min |
+| `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | 1.1 min |
+| `power_up`         | deck    | every            | VDD late, storage late, and both from cold        | 2.9 min |
+| `mirror_chain`     | deck    | every            | ratio over the tail range, wake-up, idle and active current (schematic) | 0.2 min |
+| `mirror_mismatch`  | deck    | tt, 30 samples   | ratio spread (schematic)                          | 0.4 min |
+| `hbridge`          | deck    | every            | switch resistance, shifter delays, leakage, VDD drop (schematic) | 1.3 min |
+| `comparator_offset`| deck    | tt, 30 samples   | trip point against V_REF (schematic)              | 3.4 min |
+| `step_loop`        | deck    | every            | delay, loop and pulse at 2.5 and 10 mV/us (schematic) | 3.1 min |
+| `trim_capacitor`   | deck    | every            | node capacitance against code, reach (schematic)  | 0.9 min |
+| `reset_switch`     | deck    | every            | residual, leakage and discharge (schematic)       | 0.2 min |
+| `level_shifter`    | deck    | every            | delays and static current (schematic)             | 0.2 min |
+| `core_step` (`monitor_core.toml`) | deck | every | charge of one step at code 16 and 30 uA, core alone (Magic's full extraction) | 2.0 min |
+
+`.ci/run` on a clean clone with an empty HOME took 19.0 minutes on 8
+cores (137.6 CPU minutes in all), with both configurations run side by
+side; a second run, beside the deck measurements above, took 19.9 minutes.
 
 ## 7. Documents
 
