@@ -305,6 +305,13 @@ STEP per crossing, so the deck uses ``trtol=1`` and fails on a second STEP.
 With trapezoidal integration the mirror bench's 2 nA output carried 35 nA of
 point-to-point ringing, and every wake-up read 199 us. The bench uses Gear.
 
+6.6 Re-arm read from the next cycle
+-----------------------------------
+
+At the slow ramp the one-shot's DONE output is a runt, so the step-loop
+bench's first measure of the re-arm found the next cycle and read a loop of
+133 us. The re-arm is now read from the timer node rising again.
+
 7. Trim Array
 =============
 
