@@ -13,7 +13,8 @@ LOGIC   ?= $(BUILD)/logic
 # ngspice start-up file: HSPICE compatibility as the kit expects, one thread
 SPICEINIT := $(BUILD)/spice/.spiceinit
 
-.PHONY: all rtl logic-power bench pair crossings layout-png test clean print-hd-lib
+.PHONY: all rtl logic-power logic-bench flow bench pair crossings records worst-sample layout-png \
+        plots test clean print-hd-lib
 
 all: rtl $(LOGIC)/stim_fsm.syn.v $(SPICEINIT) $(BUILD)/gds/monitor_core.gds \
      $(BUILD)/extracted/monitor_core.reduced.spice
@@ -45,6 +46,14 @@ $(LOGIC)/activity.vcd: $(LOGIC)/stim_fsm.syn.v benches/logic/activity_tb.sv
 logic-power: $(LOGIC)/activity.vcd
 	HD_LIB=$(HD_LIB) LOGIC=$(LOGIC) sta -no_init -exit benches/logic/power.tcl > $(LOGIC)/power.rpt 2>&1
 
+# Self-checking bench and reset test of the RTL, and the stock OpenROAD flow
+logic-bench:
+	$(PYTHON) -m benches.logic bench
+	$(PYTHON) -m benches.logic reset
+
+flow:
+	$(PYTHON) flow/run.py
+
 # ---------------------------------------------------------------------------
 # Drawn core
 # ---------------------------------------------------------------------------
@@ -57,8 +66,19 @@ $(BUILD)/gds/monitor_core.gds: $(wildcard layout/*.py)
 layout-png: $(BUILD)/gds/monitor_core.gds
 	$(PYTHON) layout/render.py $< doc/monitor_core.png
 
+# Datasheet plots from the last sign-off run, outside CI because of matplotlib
+PLOT_VENV := $(BUILD)/plot-venv
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python doc/plots.py --run $(BUILD)/signoff/stimulator --out doc
+
 # Magic's extraction with parallel units merged, the netlist the benches simulate
-$(BUILD)/extracted/monitor_core.reduced.spice: $(BUILD)/gds/monitor_core.gds $(wildcard cells/*.spice)
+$(BUILD)/extracted/monitor_core.reduced.spice: $(BUILD)/gds/monitor_core.gds $(wildcard cells/*.spice) \
+                                             layout/reduce_extraction.py
 	signoff extract signoff/monitor_core.toml monitor_core
 	$(PYTHON) layout/reduce_extraction.py $(BUILD)/extracted/monitor_core.spice $@
 
@@ -85,6 +105,27 @@ CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: all
 	signoff sim crossings/crossings.toml mirror_chain hbridge level_shifter trim_capacitor \
 	  reset_switch step_loop codes --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings
+
+# Records too long for CI, from the model: transfer of codes 0 to 7 across
+# storage voltage, held trim across temperature, and the held trim at 0 C
+# and 70 C over the mismatch run. Results go to the design notes.
+records: all
+	signoff sim records/records.toml transfer temperature --corner tt,ss_cold,ff_hot -j 8 \
+	  --out $(BUILD)/records
+	signoff sim records/records.toml model_mc_temperature --corner tt --samples 20 -j 8 \
+	  --out $(BUILD)/records_mc
+
+# Transistor rerun of model_mc's worst sample of the last sign-off run, in
+# the same configuration and netlist, checked to be the same chip.
+# signoff reruns samples 1 to K, and takes at least two.
+MODEL_MC := $(BUILD)/signoff/stimulator/spec/model_mc
+
+worst-sample: all
+	K=$$($(PYTHON) -m records.worst_sample --model $(MODEL_MC) | sed -n 's/^worst_sample = //p'); \
+	test -n "$$K" && { [ $$K -ge 2 ] || K=2; } && \
+	signoff sim signoff/stimulator.toml trim --samples $$K --corner tt -j 8 \
+	  --out $(BUILD)/worst_sample
+	$(PYTHON) -m records.worst_sample --model $(MODEL_MC) --rerun $(BUILD)/worst_sample/spec/trim
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -20,7 +20,10 @@ def main(argv=None):
 
     try:
         conditions = sim.corner_conditions()
-        results = sim.run_pairs({code: dict(code=code, trim=args.trim, conditions=conditions)
+        # V_m is kept for the datasheet's pair plot
+        probes = (sim.core_net("vm"),)
+        results = sim.run_pairs({code: dict(code=code, trim=args.trim, conditions=conditions,
+                                            probes=probes)
                                  for code in codes})
         pairs = {code: results[code][0] for code in codes}
         for code in codes:

@@ -84,6 +84,25 @@ def high_windows(time, signal, level):
     return list(zip(starts, ends))
 
 
+def steps_without_decision(time, v_step, v_compout, vdd):
+    """Times of STEP rising edges with no comparator decision since the last one.
+
+    Every STEP must follow a rising edge of the comparator output after the
+    previous STEP. One that does not is the one-shot latch jumping to its
+    set state in a solver step with no input asserted.
+    """
+    time, v_step, v_compout = _check(time, v_step, v_compout)
+    steps = crossings(time, v_step, vdd / 2)
+    decisions = crossings(time, v_compout, vdd / 2)
+    lonely = []
+    previous = -np.inf
+    for step in steps:
+        if not np.any((decisions > previous) & (decisions <= step)):
+            lonely.append(float(step))
+        previous = step
+    return lonely
+
+
 def integrate(time, signal, start, end):
     """Trapezoidal integral of signal over [start, end]."""
     time, signal = _check(time, signal)

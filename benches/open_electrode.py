@@ -9,7 +9,9 @@ from benches import measure, sim
 
 OPEN_OHM = 1e9
 CODE = 7
-STOP_US = 700.0
+# The watchdog ends the cathodic phase near 340 us; a wrong anodic phase
+# would start 10 cycles (67 us) later, well inside the run.
+STOP_US = 550.0
 
 
 def watchdog_figures(time, v_p1, v_p2, v_fault, vdd):

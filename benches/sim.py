@@ -18,19 +18,18 @@ LEVELS = ["cells/monitor_core.spice", "cells/monitor.spice", "cells/stimulator.s
 MACRO = ROOT / "benches" / "include" / "stim_macro.spice"
 HD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-CLOCK_HZ = 150e3
-STEP_US_MAX = 130.0         # slowest legal step with margin (23 uA)
-STORE_F = 100e-9
-PUMP_OHM = 200e3            # 20 ms recharge time constant
-BIAS_A = 50e-9              # drawn from the core supply, as in the mote
-ELECTRODE_OHM = 100e3
+# A pair whose one-shot fires with no comparator decision (a solver jump of
+# its latch) is run again with a shorter maximum step, at most twice.
+MAX_STEPS_NS = (250, 125, 50)
+COMPOUT = "v(xdut.xstim.xmonitor.compout)"
 
-# With the default tolerances the one-shot latch was seen to jump to its set
-# state in one long time step while the comparator was deciding, with no
-# input to the latch asserted (ngbehavior=hsa, tt). The decks use Gear,
-# reltol=1e-4 and steps of 250 ns at most. KLU gave the same charges to
-# five digits on a code-1 pair of the extracted core, in less CPU time.
-MAX_STEP_NS = 250
+# Bench values of pair.sp, for the benches that compute with them
+CLOCK_HZ = 150e3
+STORE_F = 100e-9
+PUMP_OHM = 200e3
+BIAS_A = 50e-9
+ELECTRODE_OHM = 100e3
+STEP_US_MAX = 130.0         # slowest legal step with margin (23 uA)
 
 
 class SimulationError(RuntimeError):
@@ -112,6 +111,13 @@ def circuit_text():
         parts.append(_without_includes(text))
     text = "\n".join(parts)
     return text.replace("$ROOT", str(ROOT))
+
+
+def mismatch_drawn():
+    """True where signoff's header draws a mismatch sample."""
+    header = _text(os.environ["SIGNOFF_HEADER"]) if "SIGNOFF_HEADER" in os.environ else ""
+    return re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", header,
+                     re.MULTILINE | re.IGNORECASE) is not None
 
 
 def core_net(path):
@@ -214,83 +220,59 @@ def pair_stop_us(code):
     return 40.0 + 2 * code * STEP_US_MAX + 120.0
 
 
-def pair_deck(code, trim, conditions, stop_us, raw_name, until="busy", probes=(),
-              electrode_ohm=ELECTRODE_OHM):
-    bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
-    trim_bits = [(trim >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    period = 1 / CLOCK_HZ
-    level = lambda bit: "{vdd}" if bit else "0"
-
-    lines = [
-        f"* stimulation pair, code {code}, trim {trim}",
-        f".options temp={conditions.temp} method=gear reltol=1e-4 klu",
-        f".temp {conditions.temp}",
-        f".param vdd={conditions.vdd} vstore={conditions.vstore}",
-        "",
-        "* Supplies and storage",
-        "VVDD vdd_source 0 {vdd}",
-        "RVDD vdd_source vdd 10",
-        "CVDD vdd 0 1n",
-        "VPUMP pump 0 {vstore}",
-        f"RPUMP pump vstore {PUMP_OHM:g}",
-        f"CSTORE vstore 0 {STORE_F:g}",
-        "",
-        "* Electrode, reference and bias",
-        f"RELECTRODE e1 e2 {electrode_ohm:g}",
-        "VVREF vref_source 0 0.34",
-        "RVREF vref_source vref 10k",
-        "VBIAS vdd ibias_supply 0",
-        f"IBIAS ibias_supply ibias {BIAS_A:g}",
-        "",
-        "* Clock and controls",
-        f"VCLK clk_source 0 pulse(0 {{vdd}} 0 5n 5n {period / 2 - 5e-9:.6g} {period:.6g})",
-        "RCLK clk_source clk 1k",
-        "VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vdd})",
-        "RRSTN rstn_source rstn 1k",
-        "VSTART start_source 0 pwl(0 0 10u 0 10.005u {vdd} 25u {vdd} 25.005u 0)",
-        "RSTART start_source start 1k",
-        "VENABLE enable 0 {vdd}",
-    ]
-    for name, bit in zip(("q2", "q1", "q0"), bits):
-        lines.append(f"V{name.upper()} {name} 0 {level(bit)}")
-    for index, bit in zip(range(4, -1, -1), trim_bits):
-        lines.append(f"VT{index} t{index} 0 {level(bit)}")
-    lines += [
-        "",
-        "* Macro",
-        "XDUT vdd 0 vstore e1 e2 vref ibias clk rstn start enable q2 q1 q0",
-        "+ t4 t3 t2 t1 t0 busy fault stim_macro",
-        "CBUSY busy 0 10f",
-        "CFAULT fault 0 10f",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save v(e1) v(e2) v(xdut.en_mon) v(xdut.step) v(xdut.p1) v(busy) v(fault) i(vvdd) i(vbias) "
-        + " ".join(probes),
-        _stop_line(until, conditions.vdd),
-        f"tran 20n {stop_us:g}u 0 {MAX_STEP_NS:g}n",
-        "rusage time",
-        f"write {raw_name}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+PAIR_DECK = ROOT / "benches" / "pair.sp"
+FIELD = re.compile(r"\{\{\s*(\w+)\s*\}\}")
 
 
-def _stop_line(until, vdd):
-    """Breakpoint that ends the run early; stop_us stays the upper bound.
+def fill_deck(template, values):
+    """Deck text with every {{field}} replaced; a field left over or unused fails."""
+    fields = set(FIELD.findall(template))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise SimulationError(f"deck fields missing {sorted(missing)}, unknown {sorted(unused)}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), template)
+
+
+def stop_condition(until, vdd):
+    """Time, net, sense and level of the breakpoint that ends the run early.
 
     busy: the pair is over (BUSY low once START has had time to act).
     anodic: the cathodic phase and interphase are over (P1 turns on).
-    end: run to stop_us.
+    cathodic: the first phase is over (EN_MON, high from 40 us, low again).
+    end: run to the bound.
     """
+    level = f"{vdd / 2:.4f}"
     if until == "busy":
-        return f"stop when time > 80u when v(busy) < {vdd / 2:.4f}"
+        return 80, "busy", "<", level
     if until == "anodic":
-        return f"stop when v(xdut.p1) > {vdd / 2:.4f}"
+        return 0, "xdut.p1", ">", level
+    if until == "cathodic":
+        return 60, "xdut.en_mon", "<", level
     if until == "end":
-        return "* run to the bound"
+        return None, "busy", "<", level
     raise ValueError(f"unknown stop condition {until}")
+
+
+def pair_deck(code, trim, conditions, stop_us, raw_name, circuit, until="busy", probes=(),
+              electrode_ohm=ELECTRODE_OHM, max_step_ns=MAX_STEPS_NS[0]):
+    """benches/pair.sp filled in for one pair."""
+    if not 0 <= code <= 7 or not 0 <= trim <= 31:
+        raise SimulationError(f"code {code} or trim {trim} out of range")
+    after_us, net, sense, level = stop_condition(until, conditions.vdd)
+    values = {
+        "code": code, "trim": trim, "circuit": circuit, "raw": raw_name,
+        "temp": f"{conditions.temp:g}", "vdd": f"{conditions.vdd:g}",
+        "vstore": f"{conditions.vstore:g}", "electrode_ohm": f"{electrode_ohm:g}",
+        "stop_us": f"{stop_us:g}", "stop_after_us": f"{stop_us if after_us is None else after_us:g}",
+        "stop_net": net, "stop_sense": sense, "stop_level": level,
+        "probes": " ".join(probes), "max_step_ns": f"{max_step_ns:g}",
+    }
+    for name, bit in zip(("q2", "q1", "q0"), (2, 1, 0)):
+        values[name] = (code >> bit) & 1
+    for bit in range(5):
+        values[f"t{bit}"] = (trim >> bit) & 1
+    return fill_deck(_text(PAIR_DECK), values)
 
 
 def _spice_environment():
@@ -308,12 +290,11 @@ def _spice_environment():
 
 
 def run_deck(name, body):
-    """Write circuit plus body as name/name.sp, run ngspice, return the log."""
+    """Run the deck text body as name/name.sp with ngspice, return the log."""
     folder = work_dir() / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    title, _, rest = body.partition("\n")
-    deck.write_text(f"{title}\n{circuit_text()}\n{rest}")
+    deck.write_text(body)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
@@ -332,6 +313,15 @@ def run_deck(name, body):
         if match:
             raise SimulationError(f"ngspice: '{match.group(0).strip()}'; see {log}")
     return text
+
+
+def write_circuit(name):
+    """Models, cells and levels as name/circuit.spice, for the deck to include."""
+    folder = work_dir() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "circuit.spice"
+    path.write_text(circuit_text() + "\n")
+    return path.name
 
 
 def check_run_end(log, last_time, stop_s, until):
@@ -359,6 +349,8 @@ def check_run_end(log, last_time, stop_s, until):
                               f"before its bound of {stop_s * 1e6:.3f} us")
     if until == "anodic" and not stopped:
         raise SimulationError("the anodic phase never started")
+    if until == "cathodic" and not stopped:
+        raise SimulationError("the cathodic phase never ended")
 
 
 def raw_name(probe):
@@ -382,9 +374,34 @@ def run_pair(code, trim, conditions, name=None, until="busy", probes=(),
              electrode_ohm=ELECTRODE_OHM, stop_us=None):
     check_logic_model()
     name = name or f"pair_c{code}_t{trim}"
-    raw = f"{name}.raw"
     stop_us = stop_us or pair_stop_us(code)
-    deck = pair_deck(code, trim, conditions, stop_us, raw, until, probes, electrode_ohm)
+    probes = list(probes) + ([COMPOUT] if COMPOUT not in probes else [])
+    for attempt, max_step_ns in enumerate(MAX_STEPS_NS):
+        run_name = name if attempt == 0 else f"{name}_step{max_step_ns:g}n"
+        waves = _run_pair_once(code, trim, conditions, run_name, until, probes,
+                               electrode_ohm, stop_us, max_step_ns)
+        lonely = measure.steps_without_decision(waves["time"], waves["v(xdut.step)"],
+                                                waves[COMPOUT], conditions.vdd)
+        if not lonely:
+            break
+        print(f"{run_name}: STEP with no comparator decision at "
+              f"{', '.join(f'{t * 1e6:.2f}' for t in lonely)} us, a solver jump of the "
+              f"one-shot latch")
+    else:
+        raise SimulationError(f"{name}: STEP with no comparator decision at every step limit "
+                              f"{MAX_STEPS_NS} ns")
+    pair = measure.pair_from_waveforms(code, waves["time"], waves["v(e1)"], waves["v(e2)"],
+                                       waves["v(xdut.en_mon)"], waves["v(xdut.step)"],
+                                       conditions.vdd)
+    return pair, waves
+
+
+def _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us,
+                   max_step_ns):
+    raw = f"{name}.raw"
+    circuit = write_circuit(name)
+    deck = pair_deck(code, trim, conditions, stop_us, raw, circuit, until, probes,
+                     electrode_ohm, max_step_ns)
     text = run_deck(name, deck)
     path = work_dir() / name / raw
     if not path.is_file():
@@ -403,7 +420,4 @@ def run_pair(code, trim, conditions, name=None, until="busy", probes=(),
     missing = [vector for vector in needed if vector not in waves]
     if missing:
         raise SimulationError(f"{raw} lacks {missing}")
-    pair = measure.pair_from_waveforms(code, waves["time"], waves["v(e1)"], waves["v(e2)"],
-                                       waves["v(xdut.en_mon)"], waves["v(xdut.step)"],
-                                       conditions.vdd)
-    return pair, waves
+    return waves

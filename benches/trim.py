@@ -123,26 +123,41 @@ def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     try:
         corner = sim.corner_conditions()
+
+        # A mismatch sample prints the in-situ ratio and offset that model_mc
+        # prints for its seed, so a rerun shows whether it is the same chip.
+        if sim.mismatch_drawn():
+            from benches.model_mc import sample_identity    # model_mc imports this module
+            sample_identity()
+
         held = {}
         likely = {}
 
-        # Each stage runs the search pairs, which stop as the anodic phase
-        # starts, beside the held pair at the corner for the code that the
-        # mid-code charge predicts; a wrong prediction costs one more stage.
+        # Each stage runs the search pairs, which stop once the cathodic
+        # phase has ended, beside the held pair at the corner for the code
+        # that the mid-code charge predicts; a wrong prediction costs one
+        # more stage. Where the corner's conditions are the production ones
+        # (tt), the held pair's cathodic phase is the search run of its code.
+        search_is_held = corner == PRODUCTION
+
         def charges_at(codes):
             jobs = {}
             for code in codes:
-                jobs["search", code] = dict(code=TRIM_CODE, trim=code, conditions=PRODUCTION,
-                                            name=f"search_t{code}", until="anodic")
-                if likely.get("code") == code:
+                held_here = likely.get("code") == code
+                if held_here:
                     jobs["held", code] = dict(code=TRIM_CODE, trim=code, conditions=corner,
                                               name=f"held_t{code}")
+                if not (held_here and search_is_held):
+                    jobs["search", code] = dict(code=TRIM_CODE, trim=code,
+                                                conditions=PRODUCTION,
+                                                name=f"search_t{code}", until="cathodic")
             results = sim.run_pairs(jobs)
             charges = {}
             for (kind, code), (pair, _) in results.items():
                 if kind == "held":
                     held[code] = pair
-                    continue
+                    if not search_is_held:
+                        continue
                 charges[code] = cathodic_nc(pair)
                 print(f"search: trim {code:2d} gives {charges[code]:.4f} nC "
                       f"at 27 C, 4.3 V, 1.55 V")

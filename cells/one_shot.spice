@@ -36,6 +36,12 @@ XMqn1 Q  DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XMqn2 Q  ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMqn3 Q  QB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* About 9 fF on each latch node. Without it ngspice's KLU solver flipped the
+* latch within one time step while its set input was low, which fired STEP
+* early in about one pair run in ten.
+XCq   Q  VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCqb  QB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * QB = nor(S, Q)
 XMbp1 P4 S  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbp2 QB Q  P4  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

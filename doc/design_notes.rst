@@ -93,6 +93,26 @@ gone. Every block testbench is a deck of ``signoff/stimulator.toml``, run
 by ``make bench B=NAME CORNER=C`` through ``signoff sim``, and ``make pair``
 runs the ``trim`` bench at tt.
 
+2.8 One-shot latch flipped by the KLU solver
+--------------------------------------------
+
+With the settings of 2.4 the latch still jumped in 4 of about 75 in-situ
+runs of the error model, always while the comparator was deciding, with
+V_m a few mV below its trip level and the comparator output still at 0 V.
+The latch flipped within one solver step of 4 to 70 ns with S low, and the
+STEP that followed cut that step short by 0.3 to 2% and would have passed
+unseen in a transistor bench. Every pair run now saves the comparator
+output and checks that each STEP follows a comparator decision. The first
+whole run with that check found such a STEP in 11 of about 115 pair runs,
+among them the first step of every code-1 pair at ss_cold (155.24 us). The
+same ss_cold run counted correctly with ngspice's default sparse solver
+(STEP at 155.56 us, 1.34 times the CPU) and with KLU at ``pivrel=0.1`` (1.5
+times), so the jump comes from KLU's pivoting on the latch. A 2 x 2 um MIM
+capacitor on each latch node (about 9 fF) gave the same STEP time with KLU
+at no CPU cost, at ss_cold and on the failing mismatch sample at tt, and is
+kept. A run whose check still fails is repeated with a maximum step of
+125 ns, then 50 ns, and fails after that.
+
 3. H-Bridge
 ===========
 
@@ -360,6 +380,40 @@ clear included, is reset from it. In an Icarus run with RST_N low from time
 zero and no STEP, FAULT rose after 300 us of cathodic drive with no anodic
 phase, and the ``open_electrode`` bench shows the same on the macro.
 
+8.2 Time-out counted from the synchronised STEP
+-----------------------------------------------
+
+The FSM sees a STEP through the two-register synchronizer, two clock edges
+after the pin. A STEP seen on the 45th cycle of a cathodic phase (the 90th
+of an anodic one) is counted and the phase goes on, and one seen an edge
+later finds the phase already ended with FAULT set. At the STEP pin a step
+must therefore arrive within about 43 cycles (287 us), which still leaves
+more than twice the slowest legal step of 130 us. The ``logic`` bench checks
+both sides of that edge.
+
+8.3 Reset release takes three clock edges
+-----------------------------------------
+
+The reset synchronizer of 8.1 releases the internal reset on the second
+clock edge after RST_N rises, so REST follows on the third edge, 13 to 20
+us after release, where the plan had one clock. All four switches are off
+until then. The ``logic`` bench checks exactly three edges.
+
+8.4 Derate lost between the flow's steps
+----------------------------------------
+
+The SDC that the stock flow writes for its later steps drops
+``set_timing_derate``, so the flow's own repair ran without the 5% derate.
+``flow/run.py`` reads the source SDC again for the final timing, one Liberty
+corner a session. Without the derate the fast corner's hold slack read
+0.291 ns, with it 0.275 ns.
+
+8.5 Unknown test in Icarus
+--------------------------
+
+``$isunknown`` on a concatenation of nets gave wrong answers in Icarus 13, so
+the logic benches test each output bit with a reduction XOR.
+
 9. Supply and Bias
 ==================
 
@@ -399,6 +453,28 @@ runs the held pair only for the code that the mid-code charge predicts
 time limits were raised. The next whole run took 22.8 minutes and 164 CPU
 minutes, and ``.ci/run`` on a clean clone, with both configurations side by
 side, 19.0 minutes and 138 CPU minutes.
+
+10.3 Merged units drew the mismatch of one
+------------------------------------------
+
+The first in-situ mismatch run of the error model read the mirror ratio
+spread at 4.8% a sigma and the comparator offset at 2.9 mV over 20 samples
+at tt, against 2.49% and 1.59 mV on the block schematics. The reduced
+extraction wrote each merged group as ``m=N`` alone, so the 129-unit tail
+diode and the 351-unit stage-2 array each drew the mismatch of a single unit.
+Merged groups are now written ``m=N mult=N``, as the schematics are, which
+divides the draw by the square root of N. Nominal runs are unchanged (a
+code-1 pair gave the same charges to five digits).
+
+10.4 Runs past the phase they measure
+-------------------------------------
+
+The trim search read only the cathodic phase but ran on through HOLD and the
+interphase until P1 rose. Search runs now stop once EN_MON falls after the
+cathodic phase. At tt, where the production conditions are the corner's own,
+the held pair's cathodic phase stands for the search run of its code. The
+trim bench at tt took 7.0 CPU minutes in two runs against 11.8 in three, with
+the same code and error.
 
 11. Corner Crossings
 ====================
@@ -468,3 +544,43 @@ ns, the reset residual at most 1.23 mV, and the one-shot pulse 0.37 to 0.54
 us. In the mirror's block bench the stage-2 gate settled within 5.7 us after
 a HOLD and interphase (ff_passives_high) and within 6.9 us in the case where
 EN and the tail stop together, which the phase logic never produces.
+
+12. Error Model
+===============
+
+12.1 Tail drop fitted through the bridge's turn-on
+--------------------------------------------------
+
+The first model run at tt gave charges near 1e13 nC. The fit of the bridge
+and tail drop against current took in the bridge's turn-on, where current
+and drop rise together, and its slope came out negative, so the tail
+current had no solution. The fit now starts at the first release of V_m,
+and a slope that is not positive stops the bench.
+
+12.2 Characterisation run cut off at ss_cold
+--------------------------------------------
+
+A code-1 run at trim 22 at ss_cold reached its bound before the phase ended,
+because its first step took 138 us against the 130 us that the pair bound
+allows a step. The characterisation runs end on their stop condition, so
+their bound is now twice the slowest legal step a code, which costs nothing.
+
+12.3 Noise decks that read nothing
+----------------------------------
+
+The first ``.noise`` decks failed to give a figure. The input source needs
+``ac 1``, ngspice's ``onoise_total`` is already the rms value, and the gain
+is read from the ``noise1`` plot.
+
+12.4 Planted one-shot fault against the model
+---------------------------------------------
+
+The planted circuit fault gives the one-shot's timer capacitor the 7 x 7 um
+size of the start-up hold capacitor. Besides the ``one_shot_pulse`` row
+that catches it (1.8 to 2.3 us against 1 us), it moves the model. In the
+``model`` bench at tt on a patched copy, the in-situ time from STEP to the
+release of V_m went from 0.469 to 1.848 us and the modelled code-7 charge
+at trim 15 from 15.80 to 16.10 nC, while the mirror and node figures stayed
+as they were. The transistor pair moved with it, from 15.83 to 16.13 nC, so
+the model still agreed within 0.37% (run of 2026-12-21, 02:55, by hand on a
+patched copy, not in CI).

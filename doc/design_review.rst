@@ -65,27 +65,33 @@ until the covering run exists.
      - Unsafe
      - Per-step watchdog of 45 cycles (90 anodic), FAULT latched until RST_N,
        anodic phase skipped at a count of 0, count read in HOLD.
-     - Watchdog in ``stim_fsm``. Pending ``logic_bench`` for the cases.
+     - ``logic`` cases with no STEP, STEP at 1.5 times the slowest period
+       and STEP on the time-out edge, in both phases. ``open_electrode`` on
+       the whole macro.
    * - R5
      - TRIM changed between phases passes through 00000 or 11111, up to 6 nC
        of imbalance.
      - Unsafe
      - TRIM is latched with Q_STIM at START.
-     - ``stim_fsm``. Pending ``logic_bench`` for the case.
+     - ``logic`` case with TRIM and Q_STIM changed mid-pair, and a check in
+       every case that TRIM_L moves only as a pair starts.
    * - R6
      - At START, N2 turns off and P2 on at one edge, and shoot-through of 1 to
        30 pC is credited to the first step.
      - Costs margin
      - PRE state with N1 alone. All switches off during reset, REST one clock
        after release.
-     - ``stim_fsm``. Pending ``logic_bench`` for the assertion.
+     - ``logic`` checks in every case that no leg has both switches on and
+       that a switch turns on only a whole clock after its leg partner is
+       off, and the RST_N mid-phase case.
    * - R7
      - 18 free-running registers at 150 kHz draw 70 to 90 nA, and the total
        reaches 208 nA against 200 nA.
      - Blocks supply
      - Every register but the START capture is clocked from a gate that stops
        in REST.
-     - ``supply``, with the logic from OpenSTA on the synthesised netlist.
+     - ``supply``, with the logic from OpenSTA on the synthesised netlist,
+       and the ``logic`` case that checks the gated clock is still in REST.
    * - R8
      - A 0.24 pF plate puts the trim target at code 3 to 9, and a low mirror
        sample saturates the search at code 0.

@@ -5,10 +5,12 @@
 """Writes the simulation netlist of a drawn cell from Magic's extraction.
 
 Units in parallel (same model, nets and sizes) become one instance with
-m=N, and devices whose terminals all sit on one net (shorted dummies) are
-dropped. Wire capacitors are kept as extracted. Nothing else changes, so
+m=N mult=N, and devices whose terminals all sit on one net (shorted dummies)
+are dropped. Wire capacitors are kept as extracted. Nothing else changes, so
 the netlist simulates as the extraction does with every device at its
-nominal; a mismatch run of it draws once per merged group.
+nominal. A mismatch run draws once per merged group, and mult divides that
+draw by the square root of N, which is the spread of N independent units
+in parallel.
 """
 
 import re
@@ -53,7 +55,8 @@ def reduce(text):
         if head == ".ends":
             for (model, nets, sizes), count in groups.items():
                 parameters = " ".join(sizes)
-                kept.append(f"XR{len(kept)} {' '.join(nets)} {model} {parameters} m={count}")
+                multiple = f"m={count} mult={count}" if count > 1 else "m=1"
+                kept.append(f"XR{len(kept)} {' '.join(nets)} {model} {parameters} {multiple}")
             groups.clear()
             inside = False
             kept.append(line)

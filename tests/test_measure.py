@@ -160,3 +160,42 @@ def test_inl_fails_on_falling_charge():
     pairs = {code: make_pair(code, 20.0 - code, 20.0 - code) for code in (1, 2, 4, 7)}
     with pytest.raises(MeasureError):
         measure.inl_steps(pairs)
+
+
+# ---------------------------------------------------------------------------
+# STEP without a comparator decision
+# ---------------------------------------------------------------------------
+
+def _pulses(time, starts, width=0.5e-6, vdd=1.55):
+    signal = np.zeros_like(time)
+    for start in starts:
+        signal[(time >= start) & (time < start + width)] = vdd
+    return signal
+
+
+def test_every_step_after_a_decision_passes():
+    time = np.linspace(0, 100e-6, 100001)
+    compout = _pulses(time, [20e-6, 60e-6], width=0.05e-6)
+    step = _pulses(time, [20.02e-6, 60.02e-6])
+    assert measure.steps_without_decision(time, step, compout, 1.55) == []
+
+
+def test_step_with_no_decision_is_reported():
+    time = np.linspace(0, 100e-6, 100001)
+    compout = _pulses(time, [20e-6], width=0.05e-6)
+    step = _pulses(time, [20.02e-6, 45e-6])
+    lonely = measure.steps_without_decision(time, step, compout, 1.55)
+    assert len(lonely) == 1 and abs(lonely[0] - 45e-6) < 1e-8
+
+
+def test_decision_after_its_step_does_not_count():
+    time = np.linspace(0, 100e-6, 100001)
+    compout = _pulses(time, [30e-6], width=0.05e-6)
+    step = _pulses(time, [25e-6])
+    assert len(measure.steps_without_decision(time, step, compout, 1.55)) == 1
+
+
+def test_decision_check_refuses_unequal_lengths():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.steps_without_decision(time, np.zeros(11), np.zeros(10), 1.55)

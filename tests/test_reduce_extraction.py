@@ -37,7 +37,7 @@ def test_parallel_units_merge_in_either_orientation():
     assert (count_in, count_out, dropped) == (7, 3, 1)
     merged = [fields for fields in instances(text) if PFET in fields and "as=0.82" in fields]
     assert len(merged) == 1 and merged[0][1:5] == ["A", "G", "B", "VDD"]
-    assert merged[0][-1] == "m=3"
+    assert merged[0][-2:] == ["m=3", "mult=3"]
     unequal = [fields for fields in instances(text) if PFET in fields and "as=0.41" in fields
                and "ad=0.41" in fields]
     assert len(unequal) == 1 and unequal[0][-1] == "m=1"
@@ -46,7 +46,7 @@ def test_parallel_units_merge_in_either_orientation():
 def test_capacitors_merge_and_wires_stay():
     text, _ = reduction.reduce(EXTRACTED)
     caps = [fields for fields in instances(text) if "sky130_fd_pr__cap_mim_m3_1" in fields]
-    assert len(caps) == 1 and caps[0][-1] == "m=2"
+    assert len(caps) == 1 and caps[0][-2:] == ["m=2", "mult=2"]
     assert "Cw0 A B 1.5e-15" in text
 
 

@@ -164,6 +164,8 @@ def test_run_short_of_its_bound_fails():
 def test_search_run_without_its_stop_fails():
     with pytest.raises(sim.SimulationError, match="anodic phase never started"):
         sim.check_run_end("Initial Transient Solution\n", 400e-6, 400e-6, "anodic")
+    with pytest.raises(sim.SimulationError, match="cathodic phase never ended"):
+        sim.check_run_end("Initial Transient Solution\n", 400e-6, 400e-6, "cathodic")
 
 
 # ---------------------------------------------------------------------------
@@ -210,3 +212,74 @@ def test_core_net_on_a_listed_schematic_core_keeps_the_hierarchy(tmp_path, monke
     netlist.write_text(SCHEMATIC_CORE)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert sim.core_net("xmirror.gate") == "v(xdut.xstim.xmonitor.xcore.xmirror.gate)"
+
+
+# ---------------------------------------------------------------------------
+# Pair deck
+# ---------------------------------------------------------------------------
+
+CONDITIONS = sim.Conditions(vdd=1.55, vstore=4.3, temp=27.0)
+
+
+def _source_value(deck, name):
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            return fields[-1]
+    raise AssertionError(f"{name} missing")
+
+
+def test_pair_deck_sets_code_and_trim_bits():
+    deck = sim.pair_deck(6, 0b10011, CONDITIONS, 500, "x.raw", "circuit.spice")
+    assert [_source_value(deck, name) for name in ("VQ2", "VQ1", "VQ0")] == \
+        ["{vdd*1}", "{vdd*1}", "{vdd*0}"]
+    assert [_source_value(deck, f"VT{bit}") for bit in (4, 3, 2, 1, 0)] == \
+        ["{vdd*1}", "{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}"]
+    assert "{{" not in deck
+    assert ".include circuit.spice" in deck
+    assert ".param vdd=1.55 vstore=4.3" in deck
+
+
+def test_pair_deck_stop_conditions():
+    deck = sim.pair_deck(7, 16, CONDITIONS, 900, "x.raw", "c.spice", until="cathodic")
+    assert "stop when time > 60u when v(xdut.en_mon) < 0.7750" in deck
+    deck = sim.pair_deck(7, 16, CONDITIONS, 900, "x.raw", "c.spice", until="end")
+    assert "stop when time > 900u" in deck
+    assert "tran 20n 900u 0 250n" in deck
+    with pytest.raises(ValueError):
+        sim.pair_deck(7, 16, CONDITIONS, 900, "x.raw", "c.spice", until="never")
+
+
+def test_pair_deck_refuses_codes_out_of_range():
+    with pytest.raises(sim.SimulationError):
+        sim.pair_deck(8, 16, CONDITIONS, 900, "x.raw", "c.spice")
+    with pytest.raises(sim.SimulationError):
+        sim.pair_deck(7, 32, CONDITIONS, 900, "x.raw", "c.spice")
+
+
+def test_fill_deck_refuses_missing_and_unknown_fields():
+    with pytest.raises(sim.SimulationError):
+        sim.fill_deck("R1 a b {{value}}", {})
+    with pytest.raises(sim.SimulationError):
+        sim.fill_deck("R1 a b 1k", {"value": 3})
+    assert sim.fill_deck("R1 a b {{ value }}", {"value": "2k"}) == "R1 a b 2k"
+
+
+def test_bench_values_match_the_pair_deck():
+    deck = sim.PAIR_DECK.read_text()
+    assert _source_value(deck, "CSTORE") == f"{sim.STORE_F * 1e9:g}n"
+    assert _source_value(deck, "RPUMP") == f"{sim.PUMP_OHM / 1e3:g}k"
+    assert _source_value(deck, "IBIAS") == f"{sim.BIAS_A * 1e9:g}n"
+    period_us = 1e6 / sim.CLOCK_HZ
+    assert f"{period_us:.5f}u)" in deck
+
+
+def test_mismatch_is_read_from_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.option seed=3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert sim.mismatch_drawn()
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    assert not sim.mismatch_drawn()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert not sim.mismatch_drawn()
