@@ -584,3 +584,78 @@ at trim 15 from 15.80 to 16.10 nC, while the mirror and node figures stayed
 as they were. The transistor pair moved with it, from 15.83 to 16.13 nC, so
 the model still agreed within 0.37% (run of 2026-12-21, 02:55, by hand on a
 patched copy, not in CI).
+
+12.5 Records from the model
+---------------------------
+
+``make records`` ran the model's long records on 2026-12-21 at 04:25, each
+corner characterised in situ on the extracted core and trimmed by the
+model's own search (codes 15, 11 and 21, as on the transistors). Over
+storage voltages of 3.5 to 4.5 V at each corner's own supply and
+temperature, the code-7 cathodic charge moved by 0.12 nC at tt (15.71 to
+15.83 nC), 0.13 nC at ss_cold and 0.11 nC at ff_hot, the model's INL stayed
+at or below 0.0035 step and its balance at or below 0.031 nC. Codes 0 to 7
+are printed for every storage voltage in the run's logs. The held trim
+across temperature, at 4.3 V and 1.55 V with each process, gave the errors
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, trim code
+     - 0 C
+     - 35 C
+     - 70 C
+   * - tt, 15
+     - -1.87 %
+     - -1.00 %
+     - +3.37 %
+   * - ss, 11
+     - -1.84 %
+     - -0.22 %
+     - +4.86 %
+   * - ff, 21
+     - +0.31 %
+     - +0.91 %
+     - +4.13 %
+
+From 27 C to 70 C the charge rises by 3.4 to 5.6%, most of it above 35 C,
+against the 1% that the accuracy budget allows for temperature. The mirror
+ratio falls by only 0.2% over that range and the node capacitance at code
+16 rises by 1.6 to 2.7%. The larger part is the level that V_m starts its
+ramp from after a reset, which fell from +0.8 to -10.9 mV at 70 C in the
+tt characterisation and adds about 3% to the swing. Leakage of the switches
+under the trim units, which pulls the node and the floating bottom plates of
+the off units below ground at 70 C, would give both effects. The cause is
+not confirmed. The accuracy rows hold at the lock's corners (4.13% at
+ff_hot is the nearest), but a part trimmed at 27 C on the slow process and
+run at 70 C reaches 4.9% on the model.
+
+12.6 Held trim over the mismatch run
+------------------------------------
+
+The same ``make records`` run held each of the 20 mismatch samples at its
+own production trim on the model at 0 C and 70 C (tt process, 4.3 V, 1.55 V,
+each sample characterised in situ at both temperatures). At 0 C the errors
+ran from -2.41 to +0.78%. At 70 C they ran from +2.71 to +6.28%, and six
+samples (seeds 3, 7, 8, 12, 14 and 20) were above 5%, so the held trim
+misses the accuracy limit at the top of the temperature range for about a
+third of parts. The rise is the temperature drift of 12.5 added to each
+sample's trim residue. This stands unmet in ``signoff/pending`` until the
+drift is found and removed.
+
+12.7 Worst mismatch sample on transistors
+-----------------------------------------
+
+The worst of model_mc's 20 samples at tt in the CI run of 2026-12-21 03:43
+was seed 9, at -1.629% after the model's production trim (code 15, ratio
+16,470.71, offset 2.189 mV). Its transistor ``trim`` bench was run with the
+header and netlist that ``signoff`` wrote for that sample in the same run,
+and printed the same ratio and offset, so it ran the same chip. The
+transistor search also chose code 15, and the held pair gave 15.797 and
+15.796 nC, an error of -1.277% against the model's -1.629%. At code 16 the
+transistors gave 16.326 nC and the model 16.285 nC (0.25% apart).
+``make worst-sample`` does the same through ``signoff sim`` with
+``--samples 9``, which reruns samples 1 to 8 first. That run was started
+and stopped after 34 minutes on a machine loaded by the records, and the
+sample was run alone instead (``records/worst_sample.py`` compared the two).

@@ -57,8 +57,8 @@ until the covering run exists.
      - Unsafe
      - Weak long-channel pull-ups hold P1 and P2 off without VDD. The four
        bridge controls are decoded from the state.
-     - Block bench ``hbridge`` (VDD held at 0). Pending
-       ``power_loss_bench`` for the whole macro.
+     - Block bench ``hbridge`` (VDD held at 0), ``power_loss`` and
+       ``power_up`` on the whole macro at every corner.
    * - R4
      - A dead comparator lets a phase run to a fixed time-out, 63 nC
        cathodic, then an anodic phase with no target.
@@ -98,15 +98,19 @@ until the covering run exists.
      - Can block accuracy
      - The fixed plate is sized after the node's non-MIM capacitance, so the
        target sits near code 16.
-     - ``trim`` prints the code and its distance from either end. Pending
-       ``model_mc`` for the spread.
+     - ``trim`` prints the code and its distance from either end;
+       ``model_mc`` prints each sample's code, and
+       ``production_trim_margin`` holds it over mismatch at ss_cold and
+       ff_hot.
    * - R9
      - A plain binary search ends on the far bracket (6.2% against 5% at
        ss_cold), and a search with nominal MIM holds a code 11% off.
      - Blocks accuracy
      - The search ends by comparing the two bracketing codes, on the corner's
        own process, resistors and capacitors.
-     - ``trim`` at every corner.
+     - ``trim`` at every corner; the same search on the model in
+       ``model`` and ``model_mc``, and the held trim at 0 C and 70 C over
+       the mismatch samples in ``make records``.
    * - R10
      - A pump that recharges the storage within the pair hides the 0.16 V
        droop, and simulating the 19 ms rest at a fine step costs 13 to 45
@@ -124,7 +128,8 @@ until the covering run exists.
      - The drawn core gets a configuration of kind analog with DRC, LVS and
        extraction, and ``codes`` and ``wakeup`` run on the extracted core at
        every corner. Balance is taken from that run.
-     - Pending ``extracted_core`` until the core is drawn.
+     - ``codes``, ``wakeup`` and every other whole-macro bench on the
+       extracted core at every corner; ``signoff/monitor_core.toml``.
 
 3. Findings on the First Landing
 ================================
@@ -166,7 +171,9 @@ the schematic unless they say extracted.
      - Larger units and a fixed plate of array units, sized on the extracted
        core so the search lands at least 8 codes from either end.
      - ``trim_margin_codes`` at every corner; ``trim_reach_low`` and
-       ``trim_reach_high``.
+       ``trim_reach_high``; ``production_trim_error`` and
+       ``production_trim_margin`` over mismatch samples at ss_cold and
+       ff_hot.
    * - R15
      - The tail diode sat in ``hbridge`` and the stage-1 unit in
        ``mirror_chain``, and V_m joined separately drawn leaves.
@@ -187,9 +194,14 @@ the schematic unless they say extracted.
    * - R17
      - A seed names a different chip on another netlist.
      - Voids the worst-sample confirmation
-     - Mismatch rows run on the block schematics only; the model's in-situ
-       characterisation and its confirmation come with the model.
-     - Pending ``model_mc`` (next step).
+     - ``model_mc`` characterises each sample in situ on the whole macro
+       with the sign-off's header and netlist, and prints its mirror ratio
+       and comparator offset beside its seed. A seeded run without that
+       header and netlist is refused. The reduced extraction writes merged
+       units ``m=N mult=N``, so a merged group draws the mismatch of N units.
+     - ``model_mc`` (20 samples, tt) and ``make worst-sample``, which reruns
+       the worst sample through the transistor ``trim`` bench and checks
+       the printed ratio and offset.
    * - R18
      - Eight pairs in series and an extracted core would take 40 to 55
        minutes.
@@ -197,7 +209,9 @@ the schematic unless they say extracted.
      - Pairs of one bench run side by side, the trim search reaches its code
        in two stages (unit-tested against the binary search), and the
        extraction is simulated with its parallel units merged.
-     - ``.ci/run`` time and the CPU times in the README.
+     - ``.ci/run`` time and the CPU times in the README. With the error
+       model added the clean-clone run took 38.9 minutes, which
+       ``signoff/pending`` lists as unmet.
    * - R19
      - A missing logic model let every pair run to its bound.
      - False verdict, CI time

@@ -1,0 +1,709 @@
+==================================================
+Charge-Balanced Biphasic Stimulator Macro, SKY130
+==================================================
+
+1. Description
+==============
+
+The macro delivers one biphasic, charge-balanced stimulation pulse pair into
+a 100 kOhm electrode for each START pulse. The charge of each phase is set by
+the 3-bit code Q_STIM in steps of 2.29 nC, up to 16 nC at code 7, and both
+phases are drawn from an off-chip 100 nF storage capacitor charged to 3.5 to
+4.5 V.
+
+The charge is measured, not timed. All electrode current of both phases
+returns through one thick-oxide NMOS diode in the H-bridge tail. A two-stage
+mirror divides that current by 129 x 129 = 16,641 onto a trimmed MIM
+capacitor, the monitor node V_m. A continuous comparator fires a one-shot
+each time V_m crosses VREF (0.34 V), and the pulse empties V_m and clocks a
+step counter in the phase logic. When the count reaches the code, the
+counter's registered terminal flag turns the bridge off directly, without
+waiting for the clock. Because the same diode, mirror, capacitor and
+comparator measure both phases, their charges match by construction, and the
+anodic phase ends on the count of the cathodic one.
+
+Between phases the monitor is off, except for the replica bias that holds
+the stage-2 mirror gate at its operating point. The macro contains no feedback
+amplifier and no self-biased block: the comparator runs open loop, the
+mirrors are driven by the tail current, and every bias current is copied
+from the IBIAS input. No stability or start-up row therefore applies. The
+cross-coupled level shifters and the one-shot latch are bistable logic, and
+their state at power-up is covered by the power-up rows of section 5.
+
+2. Block Diagram
+================
+
+The signal path is shown below. The bridge and the level shifters run from
+VSTORE, and the monitor and the phase logic from VDD.
+
+::
+
+   VSTORE ──┬──────────────┬────                              VDD
+          [P1]           [P2]                                  │
+   E1 ──────┤   100 kOhm   ├────── E2      mirror stage 2 (pfet_01v8, 387:3 units)
+          [N1]           [N2]                                  │  I / 16,641
+            └──── TAIL ────┘                                   ├── V_m ──┬── trim array (TRIM latched)
+                   │  ╲ mirror stage 1 (129:1)                 │         ├── reset switch ◄──┐
+            [tail diode, 129 x g5v0d10v5]                      │   comparator (V_m > VREF)   │
+                   │                                           │         └──► one-shot ──────┴──► STEP
+                  VSS      level shifters x4 ◄── P1 N1 P2 N2 ◄── phase logic ◄── STEP
+
+The blocks are listed in the following table.
+
+==================  ==============================================================
+Block               Content
+==================  ==============================================================
+H-bridge            four g5v0d10v5 switches, long-channel pull-ups holding P1 and
+                    P2 off without VDD
+Level shifters      four cross-coupled VDD to VSTORE shifters
+Mirror chain        129-unit tail diode, stage 1, stage 2 with replica hold of its
+                    gate while the monitor is off
+Trim array          7 fixed and 31 switched cap_mim_m3_1 units, 5-bit binary
+Reset switch        nfet_01v8 across V_m
+Comparator          PMOS-input OTA with common-centroid pair and loads, gain stage
+One-shot            current-starved pulse, re-armed only after its input was low
+Phase logic         phase sequencer, step counter, step watchdog, clock gate
+==================  ==============================================================
+
+3. Pins
+=======
+
+The macro's pins are listed in the following table. Logic pins are VDD-level
+CMOS.
+
+==============  =========  ==========================================================
+Pin             Direction  Function
+==============  =========  ==========================================================
+VDD             supply     core supply, 1.45 to 1.65 V
+VSS             supply     ground
+VSTORE          supply     storage capacitor, 3.5 to 4.5 V, 100 nF off-chip
+E1              analog     working electrode
+E2              analog     counter electrode
+VREF            analog in  comparator reference, 0.34 V
+IBIAS           analog in  bias current, 50 nA into an internal NMOS diode
+CLK             in         150 kHz clock
+RST_N           in         asynchronous reset, active low
+START           in         one pulse per stimulation pair, 50 Hz
+ENABLE          in         stimulation allowed while high
+Q_STIM[2:0]     in         charge code, 2.29 nC a step, latched at START
+TRIM[4:0]       in         trim code of the monitor capacitor, latched at START
+BUSY            out        high from the start of a pair to its return to rest
+FAULT           out        step watchdog fired, held until RST_N
+==============  =========  ==========================================================
+
+In the cathodic phase the current flows from E2 through the electrode to E1,
+and in the anodic phase from E1 to E2. Between pairs N1 and N2 join both
+electrodes to the bridge tail, so the electrode is shorted.
+
+4. Operating Conditions
+=======================
+
+The macro is specified over the conditions in the following table. The three
+sign-off corners combine them as tt (1.55 V, 4.3 V, 27 C), ss_cold (slow
+process, 1.45 V, 3.5 V, 0 C, resistors and capacitors high) and ff_hot (fast
+process, 1.65 V, 4.5 V, 70 C, resistors and capacitors low).
+
+========================  ===========  ===========  ===========  =====
+Condition                 Min          Typ          Max          Unit
+========================  ===========  ===========  ===========  =====
+VDD                       1.45         1.55         1.65         V
+VSTORE                    3.5          4.3          4.5          V
+Temperature               0            27           70           C
+VREF                                   0.34                      V
+IBIAS, drawn from VDD                  50                        nA
+CLK                                    150                       kHz
+START rate                             50                        Hz
+Electrode                              100                       kOhm
+Storage capacitor                      100                       nF
+========================  ===========  ===========  ===========  =====
+
+The storage droops about 0.16 V in a 16 nC phase, and the benches recharge it
+through 200 kOhm (20 ms).
+
+5. Electrical Characteristics
+=============================
+
+5.1 Sources
+-----------
+
+Every figure below comes from one of the two sign-off runs in the following
+table. In both, every analog block is at transistor level in ngspice, at the
+three corners of section 4.
+
+=====  ==================================  ====================  ===========
+Run    Configuration                       Started (UTC)         Verdict
+=====  ==================================  ====================  ===========
+S      ``signoff/stimulator.toml``         2026-12-21 03:43      PASS
+C      ``signoff/monitor_core.toml``       2026-12-21 03:43      PASS
+=====  ==================================  ====================  ===========
+
+Both ran side by side in the clean-clone CI run (``.ci/run``) of that
+morning.
+
+A figure marked *extracted* comes from a whole-macro bench. There the drawn
+monitor core is Magic's extraction, with parallel units merged and every wire
+capacitor kept. The bridge, shifters and one-shot are schematics with
+estimated wire loads, the logic buffers are the kit's cells at transistor
+level, and the phase logic is co-simulated in Icarus. A figure marked
+*schematic* comes from a block testbench on the leaf schematics. A figure
+marked *model* comes from the error model of section 6, whose parameters
+are measured in the same run on the whole macro with the extracted core.
+Note that the sign-off table of run S labels every figure "schematic",
+whatever netlist its bench read. The whole-macro benches of that run read
+the extracted core.
+
+The balance, linearity and function rows are run at trim code 16
+(mid-code). The accuracy row is run at the code that the trim search finds
+(section 6).
+
+5.2 Specification
+-----------------
+
+The following table gives every row of the specification with its limit and
+its worst figure over the corners at which the specification asks for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 8 10 10 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - At
+     - Run
+     - Source
+   * - Function, codes 0 to 7, failed codes
+     - 0
+     - 0
+     -
+     - tt
+     - S
+     - extracted
+   * - Function, codes 1, 2, 4, 7, failed codes
+     - 0
+     - 0
+     -
+     - every corner
+     - S
+     - extracted
+   * - Balance, code 7, abs(Q_cathodic - Q_anodic)
+     - at most 0.2
+     - 0.0153
+     - nC
+     - ff_hot
+     - S
+     - extracted
+   * - Balance, stretch goal
+     - at most 0.1
+     - 0.0153, met
+     - nC
+     - ff_hot
+     - S
+     - extracted
+   * - Accuracy, code 7 after trim against 16 nC
+     - -5 to 5
+     - 4.129
+     - %
+     - ff_hot
+     - S
+     - extracted
+   * - Accuracy over the mismatch run, after production trim
+     - -5 to 5
+     - -1.629
+     - %
+     - tt, 20 samples
+     - S
+     - model
+   * - Spread of code-7 charge before trim, over the mismatch run
+     - reported
+     - 2.39, sigma/mean
+     - %
+     - tt, 20 samples
+     - S
+     - model
+   * - Linearity, INL over codes 1, 2, 4, 7, endpoint fit
+     - at most 0.25
+     - 0.0025
+     - step
+     - ff_hot
+     - S
+     - extracted
+   * - Wake-up, EN_MON to mirror within 2% and comparator ready
+     - at most 10
+     - 9.277
+     - us
+     - ss_cold
+     - S
+     - extracted
+   * - Wake-up, stretch goal
+     - at most 2
+     - 9.277, missed at every corner
+     - us
+     - ss_cold
+     - S
+     - extracted
+   * - Core current, 50 Hz cycle at code 7
+     - at most 200
+     - 138.5
+     - nA
+     - tt
+     - S
+     - extracted and OpenSTA
+   * - Storage leakage, bridge off
+     - at most 5
+     - 0.093
+     - nA
+     - ff_hot
+     - S
+     - extracted
+   * - Model against transistors, code-7 charge, worse phase
+     - at most 3
+     - 0.479
+     - %
+     - ff_hot
+     - S
+     - model against extracted
+   * - Logic bench, failed checks (20 cases)
+     - 0
+     - 0
+     -
+     - one run
+     - S
+     - RTL in Icarus
+   * - Logic reset test, unknown outputs
+     - 0
+     - 0
+     -
+     - one run
+     - S
+     - RTL in Icarus
+   * - Flow violations (routing DRC, antenna, unrouted nets)
+     - 0
+     - 0
+     -
+     - one run
+     - S
+     - routed layout
+   * - Flow setup slack, slow corner, 5% derate
+     - at least 0
+     - 3329.5
+     - ns
+     - one run
+     - S
+     - routed layout
+   * - Flow hold slack, fast corner, 5% derate
+     - at least 0
+     - 0.275
+     - ns
+     - one run
+     - S
+     - routed layout
+
+The figures at each corner are given in the following table for the rows
+that vary with the corner.
+
+====================================  ========  ========  ========  =====
+Row                                   tt        ss_cold   ff_hot    Unit
+====================================  ========  ========  ========  =====
+Balance, code 7                       0.0026    0.0105    0.0153    nC
+Accuracy after trim                   -1.025    -1.855    4.129     %
+Linearity                             0.0017    0.0022    0.0025    step
+Wake-up                               5.490     9.277     5.720     us
+Model against transistors             0.392     0.269     0.479     %
+====================================  ========  ========  ========  =====
+
+The core current of 138.5 nA holds 61.5 nA of analog current from VDD over
+the cycle, 50.0 nA of bias input and 27.0 nA of logic. The logic figure is
+OpenSTA's 48.6 nW for the synthesized phase logic with the activity of one
+50 Hz cycle, divided by the library voltage of 1.8 V. Between pairs the
+analog part draws 53.1 nA from VDD, of which 50 nA is the bias input.
+
+The accuracy at ff_hot has the least margin. The code found at 27 C gives
+3.1% more charge at 70 C and 4.5 V storage.
+
+5.3 Protection and Blocks
+-------------------------
+
+The project's own rows on the whole macro are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 8 10 6 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - At
+     - Run
+     - Source
+   * - Trim code to the nearer end of the range
+     - at least 8
+     - 10
+     - codes
+     - ff_hot
+     - S
+     - extracted
+   * - Open electrode (1 GOhm): FAULT set
+     - at least 1
+     - 1
+     -
+     - every corner
+     - S
+     - extracted
+   * - Open electrode: cathodic drive before the watchdog
+     - at most 307
+     - 300
+     - us
+     - every corner
+     - S
+     - extracted
+   * - Open electrode: anodic phases after the watchdog
+     - 0
+     - 0
+     -
+     - every corner
+     - S
+     - extracted
+   * - VDD lost mid-cathodic: electrode charge
+     - at most 2.29
+     - 0.127
+     - nC
+     - ff_hot
+     - S
+     - extracted
+   * - VDD lost: settled storage current
+     - at most 5
+     - 0.092
+     - nA
+     - ff_hot
+     - S
+     - extracted
+   * - Power-up, VDD late, storage late, and both from cold: electrode charge
+     - at most 2.29
+     - below 2e-9
+     - nC
+     - every corner
+     - S
+     - extracted
+   * - Power-up, VDD late: peak storage current
+     - at most 1000
+     - 114
+     - nA
+     - tt
+     - S
+     - extracted
+   * - Charge of one step at code 16 and 30 uA, core alone, before trim
+     - -25 to 25
+     - 17.4
+     - %
+     - ss_cold
+     - C
+     - extracted, full
+
+The block rows are given in the following table. All come from run S on the
+leaf schematics.
+
+==========================================  =================  ========  =====  =======
+Row                                         Limit              Worst     Unit   At
+==========================================  =================  ========  =====  =======
+Mirror ratio at 35 uA                       15,809 to 17,473   16,456           ff_hot
+Electrode current through the tail diode    at least 23        23.68     uA     ss_cold
+Bridge on-resistance, high side             at most 1000       522       Ohm    ss_cold
+Bridge on-resistance, low side              at most 1000       504       Ohm    ss_cold
+Comparator delay, 2.5 mV/us                 at most 1.5        0.905     us     ss_cold
+Comparator delay, 10 mV/us                  at most 1.5        0.642     us     ss_cold
+Crossing to ready, 2.5 mV/us                at most 2.5        1.486     us     ss_cold
+Crossing to ready, 10 mV/us                 at most 2.5        1.224     us     ss_cold
+One-shot pulse, 2.5 mV/us                   0.3 to 1           0.414     us     ff_hot
+One-shot pulse, 10 mV/us                    0.3 to 1           0.414     us     ff_hot
+Trim reach, code 0 against code 16          at most -40        -55.3     %      ff_hot
+Trim reach, code 31 against code 16         at least 40        51.8      %      ff_hot
+V_m after a reset pulse                     -1.5 to 1.5        -1.26     mV     ff_hot
+Reset switch leakage                        at most 0.01       0.0013    nA     ff_hot
+V_m discharge                               at most 0.1        0.0095    us     ss_cold
+Level-shifter delay, slowest edge           at most 0.2        0.0080    us     ss_cold
+Level-shifter static storage current        at most 0.75       0.019     nA     ff_hot
+==========================================  =================  ========  =====  =======
+
+5.4 Waveforms
+-------------
+
+.. figure:: charge_code.png
+   :width: 700px
+
+   Phase charge against Q_STIM at trim code 16. The line joins codes 0 to 7
+   at tt, and the points give codes 1, 2, 4 and 7 at each corner, filled for
+   the cathodic phase and open for the anodic one. Extracted core, run S
+   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+
+At trim code 16 the code-7 charge ranges from 14.5 nC (ff_hot) to 18.9 nC
+(ss_cold), against 16.4 nC at tt. The trim removes this spread (section 6).
+
+.. figure:: pair_code2.png
+   :width: 700px
+
+   V_m (top) and the electrode current, (V(E1) - V(E2)) / 100 kOhm (bottom),
+   over a code-2 pair at tt and trim code 16. EN_MON is high in the shaded
+   intervals, and the dashed lines mark STEP. Extracted core, run S
+   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+
+.. figure:: wakeup.png
+   :width: 700px
+
+   Distance of the mirror stage-2 gate and the comparator bias net from
+   their final values after EN_MON rises, in a code-1 pair at trim code 16,
+   from rest (solid) and from interphase (dashed). The dotted lines are each
+   corner's tolerance, U_T ln 1.02 (0.47 to 0.59 mV), which moves a
+   weak-inversion current by 2%. Extracted core, run S
+   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+
+The stage-2 gate sets the wake-up at every corner. The comparator bias
+settles within 4.4 us.
+
+6. Trim Procedure
+=================
+
+The trim code compensates the process spread of the mirror ratio and the
+monitor capacitance. It is found once per part at 27 C, VSTORE 4.3 V and
+VDD 1.55 V, and then held at every condition. The procedure is as follows:
+
+1. Run a code-7 pair at each trial TRIM code and measure the charge of the
+   cathodic phase from the electrode current.
+2. Binary-search the five bits from the MSB, keeping a bit set while the
+   charge stays at or below 16 nC.
+3. Measure the code above the result as well, and keep whichever of the two
+   is nearer to 16 nC.
+
+A higher code adds capacitance to V_m and therefore charge, about 3% a code
+near mid-range. The transistor bench reaches the same code as this search in
+two or three rounds of runs, starting from the charge at code 16. The search
+results are given in the following table.
+
+=======================================  ========  ========  ========  =====
+Quantity                                 tt        ss_cold   ff_hot    Unit
+=======================================  ========  ========  ========  =====
+Code-7 charge at code 16, 27 C           16.36     19.06     14.03     nC
+Code found                               15        11        21
+Charge at the code found, 27 C           15.84     15.90     16.16     nC
+Code-7 charge held at the corner         15.84     15.71     16.66     nC
+Error held at the corner, worse phase    -1.03     -1.86     4.13      %
+Codes to the nearer end of the range     15        11        10
+=======================================  ========  ========  ========  =====
+
+All figures are from the extracted core in run S. The search ran on each
+corner's process, resistors and capacitors, and the held charge at the
+corner's own supplies and temperature.
+
+.. figure:: trim_search.png
+   :width: 700px
+
+   Code-7 cathodic charge at each trim code that the search ran, at 27 C,
+   4.3 V and 1.55 V with each corner's process and passives. Squares mark
+   the code chosen, and the band is 16 nC within 5%. Extracted core, run S
+   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+
+6.1 Error Model
+---------------
+
+The same search runs on the error model, which computes the charge of each
+step as N C (V_trip - V_start) + I (t_s + t_p), where N is the mirror ratio,
+C the node capacitance at the trim code, V_trip the comparator's trip level
+plus its delay times the ramp I/(N C), V_start the level that the reset
+leaves, and t_s and t_p the one-shot's delay and reset time. The first step
+takes its wake-up time in place of t_p, the tail current follows the storage
+voltage through the bridge and tail drop, and the storage droops by each
+step's charge. Every parameter is measured in the same run, on the whole
+macro with the extracted core, from two short pairs at trim codes 10 and 22.
+The reset kT/C and the comparator's input noise are estimates from ``.noise``
+runs of the blocks, not transient noise. The model's trim and its agreement
+with a transistor code-7 pair at that trim are given in the following table.
+
+=======================================  ========  ========  ========  =====
+Quantity                                 tt        ss_cold   ff_hot    Unit
+=======================================  ========  ========  ========  =====
+Code found on the model                  15        11        21
+Model, cathodic / anodic                 15.80 /   15.69 /   16.74 /   nC
+                                         15.78     15.66     16.72
+Transistors, cathodic / anodic           15.84 /   15.71 /   16.66 /   nC
+                                         15.84     15.70     16.64
+Agreement, worse phase                   0.392     0.269     0.479     %
+Noise on V_m, reset / comparator         170 / 63  152 / 62  196 / 55  uV
+Random charge a phase, estimate          3.1       2.8       3.6       pC
+=======================================  ========  ========  ========  =====
+
+The model's search finds the code of the transistor search at every corner.
+
+7. Mismatch
+===========
+
+The two blocks whose mismatch sets the accuracy before trim are held to
+their own budgets over fixed-seed samples at tt, as given in the following
+table. The block rows use 30 samples of the leaf schematics. The in-situ
+rows use the 20 samples of the error model, each measured on the whole
+macro with the extracted core, where every merged array draws the mismatch
+of its units.
+
+=======================================  ============  ========  ===========================
+Row                                      Limit         Figure    Source
+=======================================  ============  ========  ===========================
+Mirror ratio spread, sigma/mean          at most 3%    2.49%     schematic, 30 samples
+Comparator trip point, sigma             at most 3 mV  1.59 mV   schematic, 30 samples
+Mirror ratio spread, sigma/mean          at most 3%    2.43%     extracted in situ, 20 samples
+Comparator trip level, sigma             at most 3 mV  1.75 mV   extracted in situ, 20 samples
+=======================================  ============  ========  ===========================
+
+The production trim of section 6 runs on the model of each sample. The
+results over the mismatch run are given in the following table, all from
+run S and the model.
+
+==============================================  ==========  ========================
+Quantity                                        Limit       Figure
+==============================================  ==========  ========================
+Code-7 charge before trim, sigma/mean (tt)      reported    2.39%
+Error after trim, held at tt (20 samples)       -5 to 5%    -1.629 to +1.299%
+Error after trim at ss_cold process (5)         -5 to 5%    -1.529 to +0.158%
+Error after trim at ff_hot process (5)          -5 to 5%    -0.602 to +0.644%
+Codes to the nearer end, ss_cold / ff_hot       at least 3  10 / 8
+==============================================  ==========  ========================
+
+.. figure:: mismatch.png
+   :width: 700px
+
+   Code-7 charge against 16 nC over the 20 mismatch samples at tt, at trim
+   code 16 (left) and after the production trim on each sample's model
+   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 03:43
+   UTC).
+
+The trim is found at 27 C and then held. Over the same 20 samples, held at
+0 C and 70 C at 4.3 V and 1.55 V, the model gives the errors in the
+following table (``make records``, 2026-12-21 04:25, outside CI).
+
+==============================================  ==========  ========================
+Quantity                                        Limit       Figure
+==============================================  ==========  ========================
+Error held at 0 C (20 samples)                  -5 to 5%    -2.41 to +0.78%
+Error held at 70 C (20 samples)                 -5 to 5%    +2.71 to +6.28%, 6 above
+==============================================  ==========  ========================
+
+The held trim misses the accuracy limit at 70 C for six of the 20 samples.
+From 27 C to 70 C the code-7 charge rises 3.4 to 5.6% at the three
+processes, mostly because V_m starts its ramp about 12 mV lower after a
+reset. The cause is not confirmed, and the figure stands unmet in the
+project's pending list. At the sign-off corners the accuracy holds (section
+5.2).
+
+A seed draws a different chip on another netlist, so a sample is only
+compared with itself on the same netlist. The worst sample at tt was rerun
+on transistors in the same configuration, as the design notes record.
+
+8. Logic Timing
+===============
+
+All timing is in cycles of CLK (6.67 us at 150 kHz), except the end of a
+phase. The states of a pair are given in the following table.
+
+============  ==========  =======  ===================================================
+State         Bridge on   EN_MON   Ends
+============  ==========  =======  ===================================================
+REST          N1, N2      0        START with ENABLE high, FAULT low and Q_STIM above 0
+PRE           N1          0        after 1 cycle
+CATHODIC      P2, N1      1        terminal flag at the code, or step watchdog
+HOLD          none        1        after 2 cycles, when the count is read
+INTERPHASE    none        0        after 8 cycles, or to GAP when the count is 0
+ANODIC        P1, N2      1        terminal flag at the cathodic count, or step watchdog
+GAP           none        0        after 2 cycles, then REST
+============  ==========  =======  ===================================================
+
+START passes a two-register synchronizer, so it must be high across at least
+one rising CLK edge, and the cathodic phase starts on the fourth rising edge
+after START rises. Q_STIM and TRIM are latched one cycle earlier and hold
+for the whole pair. A code of 0 gives no pulse.
+
+A phase ends asynchronously. The step counter runs on STEP, and its
+registered terminal flag removes the active switches directly. In the code-2
+pair of section 5.4 the electrode current stopped 0.02 us after the last
+STEP of each phase. The phase logic sees the flag through two registers, so
+the bridge stays off for 12 to 13 cycles between the phases (84 us in that
+pair).
+
+The step watchdog ends a phase when no STEP arrives for 45 cycles (300 us)
+in the cathodic phase or 90 cycles (600 us) in the anodic one, which runs
+from a lower storage voltage. STEP reaches the phase logic through two
+registers, so at the pin a step must come within about 43 cycles (287 us),
+still more than twice the slowest legal step. A time-out sets FAULT, skips the anodic phase
+when no step was counted, and blocks START until RST_N. While RST_N is low
+all four switches are off. The internal reset is released two cycles after
+RST_N rises, and REST follows one cycle later with TRIM_L at code 16. The
+clock of every register except the reset and START synchronizers is gated
+off in REST.
+
+The phase logic was checked by a self-checking RTL bench of 20 cases (every
+code, no STEP, STEP at 1.5 times the slowest period and on the time-out edge
+in both phases, TRIM and Q_STIM changed mid-pair, START while busy, RST_N
+mid-phase, FAULT held until RST_N, the clock gated in REST), each from a
+reset low from time zero, with no failed check. In every case no leg had
+both switches on, and a switch turned on only a whole clock after its leg
+partner was off. The Icarus reset test found no output and no register
+unknown one clock after release.
+
+The phase logic was taken through the kit's stock OpenROAD flow on
+sky130hd, with the step counter timed in its own STEP clock domain and the
+clock gate kept as a latch and an AND gate, which are timed. The results
+are given in the following table, all from run S.
+
+==========================================  ==========  ===============
+Quantity                                    Limit       Figure
+==========================================  ==========  ===============
+Routing DRC, antenna and unrouted nets      0           0
+Setup slack, ss -40 C 1.44 V, 5% derate     at least 0  3329.5 ns
+Hold slack, ff -40 C 1.65 V, 5% derate      at least 0  0.275 ns
+Registers, of them behind the clock gate                41, 30
+==========================================  ==========  ===============
+
+9. Layout
+=========
+
+The monitor core (mirror chain with the tail diode, trim array, reset switch
+and comparator, with V_m inside) is one drawn cell of 298.2 x 188.5 um
+(56,210 um^2). The mirror chain is placed on the left, the trim array in the
+middle and the comparator on the right. The stage-1 output unit sits at the
+centre of the tail-diode units and the stage-2 output units at the centre of
+their array, each array edged with dummies. The comparator's input pair
+and loads are interleaved ABBA, and every trim unit has its own bottom-plate
+switch under its plate. The H-bridge, level shifters, one-shot and phase
+logic are not drawn.
+
+.. figure:: monitor_core.png
+   :width: 700px
+
+   The drawn monitor core, rendered from its GDS.
+
+The checks of the core are given in the following table, all from run C.
+
+=====================================  ===================================
+Check                                  Result
+=====================================  ===================================
+DRC, the kit's KLayout deck and Magic  no violation
+LVS, Magic and Netgen                  141 devices and 13 ports match
+Extracted wiring                       3,997 fF, capacitance only
+Planted layout fault (TRIM gate via)   caught by LVS
+=====================================  ===================================
+
+The whole-macro benches simulate the extraction with its parallel units
+merged and its shorted dummies dropped (about 150 devices, every wire
+capacitor kept). The core's own row in section 5.3 uses the full
+extraction.
+
+10. Design Review
+=================
+
+The plan was reviewed for failing cases before design work, and the first
+landing was reviewed with the plan for the drawn core. Each finding, with
+its failing case, severity, fix and covering run, is kept in the Stimulator
+Macro Design Review Record (section 2 for R1 to R11, section 3 for R12 to
+R23). The design failures met while building the macro, the corner
+crossings outside the sign-off corners (section 11) and the error model
+with its records (section 12) are kept in the Stimulator Macro Design
+Notes.

@@ -52,43 +52,68 @@ extraction.
 
 ## 2. Results
 
-The figures below come from the run `signoff run signoff/stimulator.toml`
-of 2026-12-20 that started at 22:34, which ended SIGNOFF OPEN with every
-built row met (the clean-clone CI run of 23:34 gave the same figures), and
-from `signoff run signoff/monitor_core.toml` of the same evening (SIGNOFF
-PASS). In the first table every figure comes from the
-extracted core (Magic's extraction of `monitor_core`, reduced as section 3
-says) with the bridge, shifters, one-shot and logic buffers as schematics
-and the logic co-simulated. The error model, the logic bench and flow and
-the datasheet are not built yet, so their rows stand in `signoff/pending`.
+The figures below come from the clean-clone CI run of 2026-12-21 that
+started at 03:43 (`.ci/run`, both configurations side by side), in which
+`signoff run signoff/stimulator.toml` and `signoff run
+signoff/monitor_core.toml` both ended SIGNOFF PASS. In the first table every
+figure comes from the extracted core (Magic's extraction of `monitor_core`,
+reduced as section 3 says) with the bridge, shifters, one-shot and logic
+buffers as schematics and the logic co-simulated. The sign-off's own table
+labels these figures "schematic", because the other leaf cells are; the
+run's `netlists/monitor_core.spice` is the extraction.
 
 | Row                | Limit          | tt      | ss_cold | ff_hot  | Unit |
 |--------------------|----------------|---------|---------|---------|------|
 | function_typical (codes 0 to 7 failed) | 0 | 0   |         |         |      |
 | function_corners (codes 1, 2, 4, 7 failed) | 0 | 0 | 0     | 0       |      |
-| balance            | at most 0.2    | 0.0027  | 0.0126  | 0.0154  | nC   |
-| balance_stretch    | at most 0.1    | 0.0027  | 0.0126  | 0.0154  | nC   |
-| accuracy (after trim) | -5 to 5     | -1.034  | -1.863  | 4.121   | %    |
-| linearity          | at most 0.25   | 0.0017  | 0.0027  | 0.0023  | step |
-| wakeup             | at most 10     | 5.49    | 9.28    | 5.69    | us   |
-| wakeup_stretch     | at most 2      | 5.49 (missed) | 9.28 (missed) | 5.69 (missed) | us |
+| balance            | at most 0.2    | 0.0026  | 0.0105  | 0.0153  | nC   |
+| balance_stretch    | at most 0.1    | 0.0026  | 0.0105  | 0.0153  | nC   |
+| accuracy (after trim) | -5 to 5     | -1.025  | -1.855  | 4.129   | %    |
+| linearity          | at most 0.25   | 0.0017  | 0.0022  | 0.0025  | step |
+| wakeup             | at most 10     | 5.49    | 9.28    | 5.72    | us   |
+| wakeup_stretch     | at most 2      | 5.49 (missed) | 9.28 (missed) | 5.72 (missed) | us |
 | supply             | at most 200    | 138.5   |         |         | nA   |
 | leakage            | at most 5      |         |         | 0.093   | nA   |
 | trim_margin (codes to the nearer end) | at least 8 | 15 | 11 | 10   |      |
 | open_electrode_fault / cathodic / anodic | 1, at most 307 us, 0 | 1, 300, 0 | 1, 300, 0 | 1, 300, 0 | |
-| power_loss_charge  | at most 2.29   | 0.104   | 0.059   | 0.127   | nC   |
-| power_loss_leg_current | at most 5  | 0.043   | 0.033   | 0.092   | nA   |
-| power-up charges (three orders) | at most 2.29 | below 1e-8 | below 1e-8 | below 1e-8 | nC |
-| accuracy_mismatch, spread_before_trim, model_agreement | | not built | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | |
+| power_loss_charge  | at most 2.29   | 0.097   | 0.059   | 0.127   | nC   |
+| power_loss_leg_current | at most 5  | 0.042   | 0.033   | 0.092   | nA   |
+| power-up charges (three orders) | at most 2.29 | below 2e-9 | below 2e-9 | below 2e-9 | nC |
 
 The trim search ran at 27 C, 4.3 V and 1.55 V on each corner's process,
 resistors and capacitors (codes 15, 11 and 21), and the code was then held at
 the corner's own conditions. The code-7 charge at mid trim (code 16) was
 16.36, 19.06 and 14.03 nC. The supply figure holds 61.5 nA of analog current,
-50 nA of bias input and 27.0 nA of logic (OpenSTA, 48.6 nW at 1.8 V). The
-accuracy at ff_hot, 4.1%, is the row with the least margin: the code held
-from 27 C gives 3.1% more charge at 70 C and 4.5 V.
+50 nA of bias input and 27.0 nA of logic (OpenSTA, 48.6 nW at 1.8 V, on the
+synthesised netlist). The accuracy at ff_hot, 4.1%, is the row with the least
+margin: the code held from 27 C gives 3.1% more charge at 70 C and 4.5 V.
+
+The error model's figures come from the same run. The model is characterised
+in situ on the whole macro with the extracted core at each corner, and the
+mismatch samples draw their mismatch on that same netlist.
+
+| Row                          | Limit      | Figure                                  | Source |
+|------------------------------|------------|-----------------------------------------|--------|
+| model_agreement (code 7, worse phase) | at most 3 % | 0.392 / 0.269 / 0.479 % (tt / ss_cold / ff_hot) | model against extracted |
+| accuracy_mismatch (20 samples, tt) | -5 to 5 % | -1.629 to +1.299 %                  | model |
+| spread_before_trim (20 samples, stretch, reported) | | 2.39 % sigma/mean                | model |
+| mirror_ratio_spread_insitu (20 samples) | at most 3 % | 2.43 % sigma/mean              | extracted, in situ |
+| comparator_offset_sigma_insitu (20 samples) | at most 3 mV | 1.75 mV                   | extracted, in situ |
+| production_trim_error (5 samples each) | -5 to 5 % | ss_cold -1.529 to +0.158, ff_hot -0.602 to +0.644 % | model |
+| production_trim_margin (5 samples each) | at least 3 | ss_cold 10, ff_hot 8 codes      | model |
+
+The logic rows come from the same run. The flow is the kit's stock
+OpenROAD flow on sky130hd, timed at the slow (ss, -40 C, 1.44 V) and fast
+(ff, -40 C, 1.65 V) Liberty corners with a 5% derate.
+
+| Row                          | Limit       | Figure                     |
+|------------------------------|-------------|----------------------------|
+| logic_bench (20 cases)       | 0 failures  | 0                          |
+| logic_reset (unknown outputs after reset) | 0 | 0                     |
+| logic_reset_registers (unknown one clock after release) | 0 | 0      |
+| flow_violations (routing DRC, antenna, unrouted) | 0 | 0              |
+| flow_setup_slack             | at least 0  | 3329.5 ns (slow)           |
+| flow_hold_slack              | at least 0  | 0.275 ns (fast)            |
 
 The block rows come from the leaf schematics in the same run. The drawn
 core's own row comes from its full extraction.
@@ -98,16 +123,24 @@ core's own row comes from its full extraction.
 | mirror_ratio (35 uA)     | 15,809 to 17,473 | 16,523  | 16,621  | 16,456  |      |
 | mirror_ratio_spread (30 samples) | at most 0.03 | 0.0249 |     |         |      |
 | comparator_offset_sigma (30 samples) | at most 3 | 1.59 |    |         | mV   |
-| comparator_delay (2.5 mV/us) | at most 1.5  | 0.81    | 0.90    | 0.69    | us   |
-| step_loop (2.5 mV/us)    | at most 2.5      | 1.29    | 1.48    | 1.11    | us   |
-| one_shot_pulse           | 0.3 to 1         | 0.46    | 0.54    | 0.43    | us   |
+| comparator_delay (2.5 mV/us) | at most 1.5  | 0.81    | 0.91    | 0.69    | us   |
+| step_loop (2.5 mV/us)    | at most 2.5      | 1.29    | 1.49    | 1.12    | us   |
+| one_shot_pulse           | 0.3 to 1         | 0.46    | 0.54    | 0.41    | us   |
 | trim_reach_low / high    | -40 / +40        | -58.6 / +54.9 | -60.1 / +56.3 | -55.3 / +51.8 | % |
 | bridge on-resistance P / N | at most 1000   | 463 / 393 | 522 / 504 | 481 / 406 | Ohm |
 | core_step_code16 (extracted core) | -25 to 25 | 1.4  | 17.4    | -9.3    | %    |
 
 `signoff/monitor_core.toml` also gives zero DRC errors in the kit's KLayout
 deck and in Magic, an LVS match, a core area of 56,210 um^2, and catches
-its planted layout fault.
+its planted layout fault. `doc/datasheet.rst` gives every row with its
+source and run.
+
+Two figures stand unmet in `signoff/pending`. The model's records (`make
+records`) hold each mismatch sample's trim at 0 C and 70 C: at 70 C six of
+the 20 samples exceed 5% (up to 6.28%), because the code-7 charge rises 3.4
+to 5.6% from 27 C to 70 C, with a cause not yet confirmed. The sign-off
+corners themselves hold. The whole sign-off also takes longer than its
+30-minute aim (section 3).
 
 ## 3. Sign-off
 
@@ -118,8 +151,11 @@ failing item stands in `signoff/pending`, which lists each row, cell and
 fault not built or not met yet, with its reason.
 
 Two configurations are judged. `signoff/stimulator.toml` holds the locked
-rows of the specification, the project's own rows on the blocks and the
-whole macro, and a planted circuit fault. Its corners are those of the
+rows of the specification, the project's own rows on the blocks, the whole
+macro and the error model, and three planted faults: a P2 body on its drain
+(caught by `leakage`), a one-shot timer capacitor of the wrong size (caught
+by `one_shot_pulse`, and it moves the model's reset time) and an anodic
+watchdog one cycle late (caught by `logic`). Its corners are those of the
 locked `signoff/stimulator.limits.toml`: tt (1.55 V, 4.3 V, 27 C), ss_cold
 (1.45 V, 3.5 V, 0 C, resistors and capacitors high) and ff_hot (1.65 V,
 4.5 V, 70 C, low). `signoff/monitor_core.toml` judges the drawn core: DRC in
@@ -128,8 +164,14 @@ planted layout fault, at the same three corners.
 
 The block benches simulate the leaf schematics. Every bench that
 instantiates `monitor_core` simulates its extraction, which Magic writes and
-`layout/reduce_extraction.py` reduces by merging parallel units and dropping
+`layout/reduce_extraction.py` reduces by merging parallel units (written
+`m=N mult=N`, so a merged group draws the mismatch of N units) and dropping
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
+
+The whole sign-off takes longer than its 30-minute aim. The CI run above took
+38.9 minutes on 8 cores (274 CPU minutes), of which the error model's
+in-situ characterisation and its 30 mismatch samples take about 97 CPU
+minutes. `signoff/pending` lists this.
 
 ## 4. Quick Start
 
@@ -145,11 +187,19 @@ make pair
 make test
 ```
 
-`make bench B=step_loop CORNER=ss_cold` runs one bench of
-`signoff/stimulator.toml` at one corner of the lock. `make crossings` runs
-each block's shortest bench and a code-7 pair at the crossings of the
-operating ranges (`crossings/crossings.toml`, outside CI), whose results
-are recorded in `doc/design_notes.rst`.
+The other targets run outside CI.
+
+| Target | Runs |
+|--------|------|
+| `make bench B=step_loop CORNER=ss_cold` | one bench of `signoff/stimulator.toml` at one corner of the lock |
+| `make logic-bench`, `make flow` | the RTL bench and reset test, and the stock OpenROAD flow, alone |
+| `make crossings` | each block's shortest bench and a code-7 pair at the crossings of the operating ranges (`crossings/crossings.toml`) |
+| `make records` | the model's transfer of codes 0 to 7 across storage voltage, its held trim across temperature, and the held trim at 0 C and 70 C over 20 mismatch samples (`records/records.toml`) |
+| `make worst-sample` | the transistor trim bench on model_mc's worst sample of the last sign-off, checked to be the same chip |
+| `make plots` | the datasheet's plots from the last sign-off run (needs matplotlib, which it installs in `build/plot-venv`) |
+| `make layout-png` | the picture of the drawn core |
+
+Their results are recorded in `doc/design_notes.rst`.
 
 ## 5. Tools
 
@@ -159,44 +209,56 @@ The build and benches use the following tools where they are installed.
 |----------------------|---------------------------------------------------------|
 | `signoff`            | sign-off of every row, DRC, LVS and extraction (required) |
 | ngspice 45           | transistor benches, with d_cosim and Icarus's libvvp    |
-| Icarus Verilog 13    | the co-simulated logic and the activity run             |
+| Icarus Verilog 13    | the co-simulated logic, the logic bench, reset test and activity run |
 | Yosys with read_slang | synthesis of `stim_fsm` onto sky130_fd_sc_hd           |
+| OpenROAD and its flow scripts (`$FLOW_HOME`) | the stock flow of `stim_fsm` on sky130hd |
 | OpenSTA              | logic power with the activity of one 50 Hz cycle        |
 | Magic and Netgen     | extraction and LVS, run through `signoff`               |
-| Python 3 with NumPy, SciPy, pytest and klayout | measurements, trim search, layout script and tests |
+| Python 3 with NumPy, SciPy, pytest and klayout | measurements, error model, trim search, layout script and tests |
+| matplotlib           | the datasheet's plots only (`make plots`)               |
 
-The SKY130 PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
-installs the Python packages into a virtual environment of its own and
-checks that each tool is present.
+The SKY130 PDK is read from `$PDK_ROOT` (default `/opt/pdk`) and the flow
+scripts from `$FLOW_HOME` (default `/opt/orfs/flow`). `.ci/run` installs the
+Python packages into a virtual environment of its own and checks that each
+tool is present.
 
 ## 6. Benches
 
 Every whole-macro bench feeds the macro through real source impedances and
 edges, recharges the 100 nF storage through 200 kOhm (20 ms), loads it with
 a 100 kOhm electrode, and starts each pair from the settled disabled state.
-The logic runs in Icarus through d_cosim, and every logic input and output
-passes a sky130_fd_sc_hd buffer at transistor level. Because d_cosim does
-not survive an ngspice reset, each pair is one ngspice run, and the benches
-that need several pairs are commands that run their pairs side by side, one
-process and one folder a pair. The trim bench reaches the binary search's
-code in two or three serial stages: the code-16 charge, then the two codes
-around the predicted target beside the held pair at the predicted code.
+The pair is the plain deck `benches/pair.sp`, whose fields (code, trim bits,
+conditions, probes and stop) `benches/sim.py` fills in. The logic runs in
+Icarus through d_cosim, and every logic input and output passes a
+sky130_fd_sc_hd buffer at transistor level. Because d_cosim does not survive
+an ngspice reset, each pair is one ngspice run, and the benches that need
+several pairs are commands that run their pairs side by side, one process
+and one folder a pair. Every pair checks that each STEP follows a comparator
+decision, and a run that fails that check is repeated with a shorter step.
+The trim bench reaches the binary search's code in two or three serial
+stages: the code-16 charge, then the two codes around the predicted target
+beside the held pair at the predicted code.
 
 The table gives each bench with its CPU time on the extracted core, summed
 over its corners and samples. For the command benches it is the CPU time of
-their ngspice runs, which each bench prints, from the clean-clone CI run of
-2026-12-20 at 23:34. For the decks it is the user time of `signoff sim
-signoff/stimulator.toml BENCH -j 1` over the bench's corners, measured the
-same evening.
+their ngspice runs, which each bench prints, from the CI run of 2026-12-21 at
+03:43, with the machine fully loaded. For the decks it is the user time of
+`signoff sim signoff/stimulator.toml BENCH -j 1` over the bench's corners,
+measured on 2026-12-20.
 
 | Bench              | Kind    | Corners, samples | Content                                           | CPU, all corners |
 |--------------------|---------|------------------|---------------------------------------------------|------------------|
-| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 24.2 min |
-| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 39.0 min (ss_cold 15.1) |
-| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 38.1 min (ss_cold 15.5) |
-| `wakeup`           | command | every            | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final | 4.7 min |
-| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 5.8 min |
-| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 5.3 min |
+| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 29.1 min |
+| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 51.4 min (ss_cold 18.6) |
+| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 41.9 min (ss_cold 19.0) |
+| `wakeup`           | command | every            | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final | 5.4 min |
+| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 9.3 min |
+| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 6.3 min |
+| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 33.4 min |
+| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 38.7 min |
+| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 25.1 min |
+| `logic`, `logic_reset` | command | none       | self-checking RTL bench (20 cases), Icarus reset test | under 0.1 min |
+| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 3.7 min (measured alone) |
 | `leakage`          | deck    | ff_hot           | bridge at rest, storage current                   | 0.3 min |
 | `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | 1.1 min |
 | `power_up`         | deck    | every            | VDD late, storage late, and both from cold        | 2.9 min |
@@ -210,15 +272,14 @@ same evening.
 | `level_shifter`    | deck    | every            | delays and static current (schematic)             | 0.2 min |
 | `core_step` (`monitor_core.toml`) | deck | every | charge of one step at code 16 and 30 uA, core alone (Magic's full extraction) | 2.0 min |
 
-`.ci/run` on a clean clone with an empty HOME took 19.0 minutes on 8
-cores (137.6 CPU minutes in all), with both configurations run side by
-side; a second run, beside the deck measurements above, took 19.9 minutes.
-
 ## 7. Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with every row of the
+  specification, its figure, source and run, and the plots drawn by
+  `doc/plots.py` from a sign-off run (`make plots`).
 - `doc/design_review.rst`: the reviews of the plan and of the first landing,
   with the failing case, fix and covering run of each finding.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix,
-  and the corner crossings.
+  the corner crossings and the model's records.
 - `doc/monitor_core.png`: the drawn core, rendered from the GDS by
   `make layout-png` (`layout/render.py`).
