@@ -169,7 +169,8 @@ instantiates `monitor_core` simulates its extraction, which Magic writes and
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
 The whole sign-off takes longer than its 30-minute aim. The CI run above took
-38.9 minutes on 8 cores (274 CPU minutes), of which the error model's
+38.9 minutes on 8 cores (274 CPU minutes), and the next clean-clone run, of
+05:10 the same morning, 34.7 minutes (250 CPU minutes). Of that time the error model's
 in-situ characterisation and its 30 mismatch samples take about 97 CPU
 minutes. `signoff/pending` lists this.
 
