@@ -35,11 +35,14 @@ XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=12 mult=12 ad=0.29 as=0
 XM1    D INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2    X INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Long loads in moderate inversion, so their gm is about 0.6 times that of
-* the pair and their mismatch adds 0.7 mV. Two w=0.5 l=16 units a side.
-XM3    D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM4    X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
+* Loads near weak inversion, so D sits low enough that the pair stays in
+* saturation with V_m just reset to 0 V at 70 C; with w=0.5 l=16 D sat
+* 30 mV under TAIL there, the pair's gate charge loaded V_m early in each
+* ramp and the code-7 charge rose 3 to 6% from 27 C to 70 C. Two w=1 l=8
+* units a side keep the gate area of the longer loads, so their mismatch
+* is unchanged and adds about 1 mV through their larger gm.
+XM3    D D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4    X D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamps X low while disabled, minimum size
 XMxoff X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -2,9 +2,14 @@
 * stim_macro.spice -- stimulator with its co-simulated phase logic
 * ---------------------------------------------------------------------------
 
-* The logic runs in Icarus through d_cosim. Each logic input is received by
-* a kit buffer at transistor level and each output is driven onto the
-* analog by one, so only the two bridge models sit at the logic boundary.
+* The logic runs in Icarus through d_cosim. Its inputs from the mote's
+* controller (clock, reset, start, enable, code and trim bits) touch no
+* analog block and reach the logic's bridge as they arrive at the pins; a
+* kit buffer switching on every clock edge cost more than half the CPU of
+* a pair and moved no charge (design notes, section 10). STEP, which comes
+* from the one-shot, loads a kit buffer before its bridge, and each output
+* is driven onto the analog by one, so only the two bridge models sit at
+* the logic boundary.
 
 .include ../../cells/stimulator.spice
 
@@ -16,22 +21,10 @@
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 
-* Input receivers
-XRX_CLK   CLK   VSS VSS VDD VDD CLK_B   sky130_fd_sc_hd__buf_1
-XRX_RSTN  RST_N VSS VSS VDD VDD RSTN_B  sky130_fd_sc_hd__buf_1
-XRX_START START VSS VSS VDD VDD START_B sky130_fd_sc_hd__buf_1
-XRX_EN    ENABLE VSS VSS VDD VDD EN_B   sky130_fd_sc_hd__buf_1
-XRX_Q2    Q2    VSS VSS VDD VDD Q2_B    sky130_fd_sc_hd__buf_1
-XRX_Q1    Q1    VSS VSS VDD VDD Q1_B    sky130_fd_sc_hd__buf_1
-XRX_Q0    Q0    VSS VSS VDD VDD Q0_B    sky130_fd_sc_hd__buf_1
-XRX_T4    TRIM4 VSS VSS VDD VDD T4_B    sky130_fd_sc_hd__buf_1
-XRX_T3    TRIM3 VSS VSS VDD VDD T3_B    sky130_fd_sc_hd__buf_1
-XRX_T2    TRIM2 VSS VSS VDD VDD T2_B    sky130_fd_sc_hd__buf_1
-XRX_T1    TRIM1 VSS VSS VDD VDD T1_B    sky130_fd_sc_hd__buf_1
-XRX_T0    TRIM0 VSS VSS VDD VDD T0_B    sky130_fd_sc_hd__buf_1
+* STEP receiver: the one-shot's load
 XRX_STEP  STEP  VSS VSS VDD VDD STEP_B  sky130_fd_sc_hd__buf_1
 
-ARX [CLK_B RSTN_B START_B EN_B Q2_B Q1_B Q0_B T4_B T3_B T2_B T1_B T0_B STEP_B]
+ARX [CLK RST_N START ENABLE Q2 Q1 Q0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 STEP_B]
 + [d_clk d_rstn d_start d_en d_q2 d_q1 d_q0 d_t4 d_t3 d_t2 d_t1 d_t0 d_step] to_logic
 
 * Phase logic
