@@ -59,6 +59,13 @@ XDRV_T0 0 0 0 vdd vdd t0     sky130_fd_sc_hd__buf_2
 XDUT vdd 0 vstore e1 e2 vref ibias t4 t3 t2 t1 t0 p1 n1 p2 n2 en_mon step stimulator
 XSTEP_LOAD step 0 0 vdd vdd step_b sky130_fd_sc_hd__buf_1
 
+* The storage charged with VDD off is what the cold start below leaves, and
+* that ramp resolves every shifter reset. With both supplies given, the
+* shifters' latches have two operating points and the solver took either,
+* so the first run starts from the reset one.
+.nodeset v(xdut.g_p1)={vstore} v(xdut.sp1)=0 v(xdut.g_p2)={vstore} v(xdut.sp2)=0
+.nodeset v(xdut.g_n1)=0 v(xdut.sn1)={vstore} v(xdut.g_n2)=0 v(xdut.sn2)={vstore}
+
 .options method=gear reltol=1e-4
 
 .control

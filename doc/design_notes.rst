@@ -284,6 +284,27 @@ loads under the pair drains of their own net, shares the pair's drains and
 moves the gain device between the X loads: 0.88 us at tt and 0.97 us at
 ss_cold on the extraction.
 
+5.10 Pair in triode after each reset at 70 C
+--------------------------------------------
+
+The error model's records showed the code-7 charge rising 3.4 to 5.6% from
+27 C to 70 C (12.5). On the extracted core at tt, a code-1 cathodic phase
+took 1.156 nC at trim code 0 and 3.469 nC at code 31 at 27 C, and 1.283 and
+3.588 nC at 70 C, so each ramp gained the same 0.12 nC whatever the node
+capacitance. With V_m just reset, the loads held D at 845 mV while the
+pair's source sat only about 30 mV above it at 70 C (62 mV at 27 C), which
+left the input device in triode. Its gate charge then loaded V_m until the
+tail rose clear of D, so V_m climbed at 4.7 mV/us for the first 12 us of
+each ramp against 5.8 mV/us later on. With loads of w=1 l=8 (four times
+the W/L at the same gate area) set into the extracted netlist, D sat at
+688 mV at 27 C and 672 mV at 70 C, the source stood 150 mV above it at
+70 C, and the same phases moved by 0.8% and 0.07% from 27 C to 70 C. Loads
+of w=2 l=16 also removed the drift, but their gate area slowed D at enable so far that X rose and fired
+a STEP at 27 C. The drawn gain device moved 0.25 um further from the loads
+to keep the select spacing. The offset on the schematic reads 1.76 mV a
+sigma over 30 samples at tt (1.59 mV before), and the delay at ss_cold
+0.99 us.
+
 6. Testbenches
 ==============
 
@@ -331,6 +352,21 @@ point-to-point ringing, and every wake-up read 199 us. The bench uses Gear.
 At the slow ramp the one-shot's DONE output is a runt, so the step-loop
 bench's first measure of the re-arm found the next cycle and read a loop of
 133 us. The re-arm is now read from the timer node rising again.
+
+6.7 Power-up run started from a set shifter
+-------------------------------------------
+
+In the first sign-off with the w=1 l=8 comparator loads, the VDD-late case
+of ``power_up`` read a storage peak of 17.4 uA at ff_hot against 1.3 nA
+before. Nothing in the bridge or shifters had changed. With the storage at
+4.5 V and VDD at 0 V, each shifter's latch has two operating points, and the
+solver now started both N shifters set (gates at 3.35 V). As VDD rose
+through 1 V, each input overrode its latch through the load device, about
+2 us at up to 17 uA, and no leg conducted. The deck now gives the operating
+point a node set at the reset state, which the cold start (storage first,
+VDD after it) reaches on its own. The same peak is met after a loss of VDD
+in a phase, when the N shifter that was on stays set until VDD returns.
+That case has no row yet.
 
 7. Trim Array
 =============
@@ -475,6 +511,23 @@ cathodic phase. At tt, where the production conditions are the corner's own,
 the held pair's cathodic phase stands for the search run of its code. The
 trim bench at tt took 7.0 CPU minutes in two runs against 11.8 in three, with
 the same code and error.
+
+10.5 Clock receiver switching at every edge
+-------------------------------------------
+
+A code-2 pair at tt took 147 s of CPU alone, in 15,320 time points, and
+nearly half of them fell in the 20 ns after each clock edge, where the kit
+buffer that received the clock switched. Feeding the controller's inputs
+(clock, reset, start, enable, code and trim bits) straight to the logic's
+bridge cut the same pair to 56 s and 9,132 points, with the charges of both
+phases equal to five digits and every STEP within 1 ns. These inputs touch
+no analog block. STEP still loads a kit buffer and every output is still
+driven by one. A looser solver was tried first and dropped. With Gear at
+``reltol=1e-3`` the logic never started in any pair at ss_cold, and with
+trapezoidal integration at ``reltol=1e-3`` a code-1 pair at ss_cold ran
+for over nine minutes before it was stopped. The ``codes`` bench at
+ss_cold then took 5.8 CPU minutes alone and gave a balance of 0.0104 nC
+against 0.0105 nC in the last sign-off.
 
 11. Corner Crossings
 ====================
