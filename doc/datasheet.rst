@@ -126,31 +126,42 @@ through 200 kOhm (20 ms).
 5.1 Sources
 -----------
 
-Every figure below comes from one of the two sign-off runs in the following
-table. In both, every analog block is at transistor level in ngspice, at the
-three corners of section 4.
+Every figure below comes from one of the runs in the following table. In
+each, every analog block is at transistor level in ngspice, at the three
+corners of section 4 unless the table names one.
 
-=====  ==================================  ====================  ===========
-Run    Configuration                       Started (UTC)         Verdict
-=====  ==================================  ====================  ===========
-S      ``signoff/stimulator.toml``         2026-12-21 03:43      PASS
-C      ``signoff/monitor_core.toml``       2026-12-21 03:43      PASS
-=====  ==================================  ====================  ===========
+=====  ====================================================  ================  ==================
+Run    Configuration                                         Started (UTC)     Verdict
+=====  ====================================================  ================  ==================
+S      ``signoff/stimulator.toml``                           2026-12-21 07:02  FAIL, one row
+C      ``signoff/monitor_core.toml``                         2026-12-21 07:02  PASS
+P      ``signoff/stimulator.toml``, ``power_up`` at ff_hot   2026-12-21 07:24  four rows met
+=====  ====================================================  ================  ==================
 
-Both ran side by side in the clean-clone CI run (``.ci/run``) of that
-morning.
+Runs S and C ran side by side in the clean-clone CI run (``.ci/run``) on
+commit d43a2a9. Run S failed on a single row, the peak storage current of
+the VDD-late power-up at ff_hot (17,362 nA against at most 1000 nA). That
+reading was a fault of the bench, whose operating point started both N
+shifters set, and the bench now starts them from their reset state
+(Stimulator Macro Design Notes, section 6.7). Run P is ``signoff sim
+signoff/stimulator.toml power_up --corner ff_hot`` on commit 24c540a, which
+holds that fix. The power-up rows quote run P at ff_hot and run S at tt and
+ss_cold.
 
 A figure marked *extracted* comes from a whole-macro bench. There the drawn
 monitor core is Magic's extraction, with parallel units merged and every wire
 capacitor kept. The bridge, shifters and one-shot are schematics with
-estimated wire loads, the logic buffers are the kit's cells at transistor
-level, and the phase logic is co-simulated in Icarus. A figure marked
-*schematic* comes from a block testbench on the leaf schematics. A figure
-marked *model* comes from the error model of section 6, whose parameters
-are measured in the same run on the whole macro with the extracted core.
-Note that the sign-off table of run S labels every figure "schematic",
-whatever netlist its bench read. The whole-macro benches of that run read
-the extracted core.
+estimated wire loads, and the phase logic is co-simulated in Icarus. The
+buffer that receives STEP and those that drive the logic's outputs onto the
+analog are the kit's cells at transistor level. The controller's inputs
+(clock, reset, start, enable, code and trim bits) touch no analog block and
+reach the logic directly (Stimulator Macro Design Notes, section 10.5). A
+figure marked *schematic* comes from a block testbench on the leaf
+schematics. A figure marked *model* comes from the error model of section
+6, whose parameters are measured in the same run on the whole macro with
+the extracted core. Note that the sign-off table of run S labels every
+figure "schematic", whatever netlist its bench read. The whole-macro
+benches of that run read the extracted core.
 
 The balance, linearity and function rows are run at trim code 16
 (mid-code). The accuracy row is run at the code that the trim search finds
@@ -189,63 +200,63 @@ its worst figure over the corners at which the specification asks for it.
      - extracted
    * - Balance, code 7, abs(Q_cathodic - Q_anodic)
      - at most 0.2
-     - 0.0153
+     - 0.0272
      - nC
      - ff_hot
      - S
      - extracted
    * - Balance, stretch goal
      - at most 0.1
-     - 0.0153, met
+     - 0.0272, met
      - nC
      - ff_hot
      - S
      - extracted
    * - Accuracy, code 7 after trim against 16 nC
      - -5 to 5
-     - 4.129
+     - -2.241
      - %
-     - ff_hot
+     - ss_cold
      - S
      - extracted
    * - Accuracy over the mismatch run, after production trim
      - -5 to 5
-     - -1.629
+     - -1.602
      - %
      - tt, 20 samples
      - S
      - model
    * - Spread of code-7 charge before trim, over the mismatch run
      - reported
-     - 2.39, sigma/mean
+     - 2.16, sigma/mean
      - %
      - tt, 20 samples
      - S
      - model
    * - Linearity, INL over codes 1, 2, 4, 7, endpoint fit
      - at most 0.25
-     - 0.0025
+     - 0.0022
      - step
-     - ff_hot
+     - ss_cold
      - S
      - extracted
    * - Wake-up, EN_MON to mirror within 2% and comparator ready
      - at most 10
-     - 9.277
+     - 9.324
      - us
      - ss_cold
      - S
      - extracted
    * - Wake-up, stretch goal
      - at most 2
-     - 9.277, missed at every corner
+     - 9.324, missed at every corner
      - us
      - ss_cold
      - S
      - extracted
    * - Core current, 50 Hz cycle at code 7
      - at most 200
-     - 138.5
+     - 137.5
      - nA
      - tt
      - S
@@ -259,9 +270,9 @@ its worst figure over the corners at which the specification asks for it.
      - extracted
    * - Model against transistors, code-7 charge, worse phase
      - at most 3
-     - 0.479
+     - 0.426
      - %
-     - ff_hot
+     - tt
      - S
      - model against extracted
    * - Logic bench, failed checks (20 cases)
@@ -306,21 +317,28 @@ that vary with the corner.
 ====================================  ========  ========  ========  =====
 Row                                   tt        ss_cold   ff_hot    Unit
 ====================================  ========  ========  ========  =====
-Balance, code 7                       0.0026    0.0105    0.0153    nC
-Accuracy after trim                   -1.025    -1.855    4.129     %
-Linearity                             0.0017    0.0022    0.0025    step
-Wake-up                               5.490     9.277     5.720     us
-Model against transistors             0.392     0.269     0.479     %
+Balance, code 7                       0.0038    0.0114    0.0272    nC
+Accuracy after trim                   1.578     -2.241    1.080     %
+Linearity                             0.0018    0.0022    0.0020    step
+Wake-up                               5.492     9.324     5.742     us
+Model against transistors             0.426     0.378     0.384     %
 ====================================  ========  ========  ========  =====
 
-The core current of 138.5 nA holds 61.5 nA of analog current from VDD over
+The core current of 137.5 nA holds 60.5 nA of analog current from VDD over
 the cycle, 50.0 nA of bias input and 27.0 nA of logic. The logic figure is
 OpenSTA's 48.6 nW for the synthesized phase logic with the activity of one
 50 Hz cycle, divided by the library voltage of 1.8 V. Between pairs the
-analog part draws 53.1 nA from VDD, of which 50 nA is the bias input.
+analog part draws 52.6 nA from VDD, of which 50 nA is the bias input.
 
-The accuracy at ff_hot has the least margin. The code found at 27 C gives
-3.1% more charge at 70 C and 4.5 V storage.
+The accuracy at ss_cold has the least margin, and most of that error is the
+trim step. At 27 C code 11 gives 2.0% less than 16 nC and code 12 gives
+2.0% more, and holding code 11 at 0 C, 3.5 V storage and 1.45 V lowers the
+charge by a further 0.2%. At ff_hot the code found at 27 C gives 0.5% more
+charge at 70 C and 4.5 V storage, where the earlier circuit gave 3.1%. The
+difference is the comparator's loads, now w=1 l=8 in place of w=0.5 l=16,
+which keep its input pair in saturation with V_m just reset at 70 C and so
+remove the rise of the code-7 charge with temperature (Stimulator Macro
+Design Notes, section 5.10).
 
 5.3 Protection and Blocks
 -------------------------
@@ -354,7 +372,7 @@ The project's own rows on the whole macro are given in the following table.
      - extracted
    * - Open electrode: cathodic drive before the watchdog
      - at most 307
-     - 300
+     - 300.02
      - us
      - every corner
      - S
@@ -382,25 +400,31 @@ The project's own rows on the whole macro are given in the following table.
      - extracted
    * - Power-up, VDD late, storage late, and both from cold: electrode charge
      - at most 2.29
-     - below 2e-9
+     - 1.13e-9
      - nC
-     - every corner
-     - S
+     - ss_cold
+     - S, P
      - extracted
    * - Power-up, VDD late: peak storage current
      - at most 1000
-     - 114
+     - 115
      - nA
      - tt
-     - S
+     - S, P
      - extracted
    * - Charge of one step at code 16 and 30 uA, core alone, before trim
      - -25 to 25
-     - 17.4
+     - 17.0
      - %
      - ss_cold
      - C
      - extracted, full
+
+In run P the VDD-late peak at ff_hot is 1.31 nA. Both N switches are on in
+REST and one is on in a phase, so a loss of VDD leaves those N shifters
+set. When VDD returns, each input overrides its latch with up to 17 uA from
+the storage for about 2 us at ff_hot, with no leg conducting, a case that
+no row covers yet (Stimulator Macro Design Notes, section 6.7).
 
 The block rows are given in the following table. All come from run S on the
 leaf schematics.
@@ -412,14 +436,14 @@ Mirror ratio at 35 uA                       15,809 to 17,473   16,456           
 Electrode current through the tail diode    at least 23        23.68     uA     ss_cold
 Bridge on-resistance, high side             at most 1000       522       Ohm    ss_cold
 Bridge on-resistance, low side              at most 1000       504       Ohm    ss_cold
-Comparator delay, 2.5 mV/us                 at most 1.5        0.905     us     ss_cold
-Comparator delay, 10 mV/us                  at most 1.5        0.642     us     ss_cold
-Crossing to ready, 2.5 mV/us                at most 2.5        1.486     us     ss_cold
-Crossing to ready, 10 mV/us                 at most 2.5        1.224     us     ss_cold
+Comparator delay, 2.5 mV/us                 at most 1.5        0.994     us     ss_cold
+Comparator delay, 10 mV/us                  at most 1.5        0.656     us     ss_cold
+Crossing to ready, 2.5 mV/us                at most 2.5        1.570     us     ss_cold
+Crossing to ready, 10 mV/us                 at most 2.5        1.239     us     ss_cold
 One-shot pulse, 2.5 mV/us                   0.3 to 1           0.414     us     ff_hot
 One-shot pulse, 10 mV/us                    0.3 to 1           0.414     us     ff_hot
-Trim reach, code 0 against code 16          at most -40        -55.3     %      ff_hot
-Trim reach, code 31 against code 16         at least 40        51.8      %      ff_hot
+Trim reach, code 0 against code 16          at most -40        -57.5     %      ff_hot
+Trim reach, code 31 against code 16         at least 40        53.8      %      ff_hot
 V_m after a reset pulse                     -1.5 to 1.5        -1.26     mV     ff_hot
 Reset switch leakage                        at most 0.01       0.0013    nA     ff_hot
 V_m discharge                               at most 0.1        0.0095    us     ss_cold
@@ -436,18 +460,20 @@ Level-shifter static storage current        at most 0.75       0.019     nA     
    Phase charge against Q_STIM at trim code 16. The line joins codes 0 to 7
    at tt, and the points give codes 1, 2, 4 and 7 at each corner, filled for
    the cathodic phase and open for the anodic one. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
 
-At trim code 16 the code-7 charge ranges from 14.5 nC (ff_hot) to 18.9 nC
-(ss_cold), against 16.4 nC at tt. The trim removes this spread (section 6).
+At trim code 16 the code-7 charge ranges from 14.1 nC (ff_hot) to 18.8 nC
+(ss_cold), against 16.3 nC at tt. The trim removes this spread (section 6).
 
 .. figure:: pair_code2.png
    :width: 700px
 
    V_m (top) and the electrode current, (V(E1) - V(E2)) / 100 kOhm (bottom),
    over a code-2 pair at tt and trim code 16. EN_MON is high in the shaded
-   intervals, and the dashed lines mark STEP. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+   intervals, and the dashed lines mark STEP. The pair is the bench's rerun
+   at a 125 ns step limit, which it keeps after a solver jump of the
+   one-shot latch in the first run. Extracted core, run S
+   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
 
 .. figure:: wakeup.png
    :width: 700px
@@ -457,10 +483,10 @@ At trim code 16 the code-7 charge ranges from 14.5 nC (ff_hot) to 18.9 nC
    from rest (solid) and from interphase (dashed). The dotted lines are each
    corner's tolerance, U_T ln 1.02 (0.47 to 0.59 mV), which moves a
    weak-inversion current by 2%. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
 
 The stage-2 gate sets the wake-up at every corner. The comparator bias
-settles within 4.4 us.
+settles within 4.3 us.
 
 6. Trim Procedure
 =================
@@ -484,11 +510,11 @@ results are given in the following table.
 =======================================  ========  ========  ========  =====
 Quantity                                 tt        ss_cold   ff_hot    Unit
 =======================================  ========  ========  ========  =====
-Code-7 charge at code 16, 27 C           16.36     19.06     14.03     nC
-Code found                               15        11        21
-Charge at the code found, 27 C           15.84     15.90     16.16     nC
-Code-7 charge held at the corner         15.84     15.71     16.66     nC
-Error held at the corner, worse phase    -1.03     -1.86     4.13      %
+Code-7 charge at code 16, 27 C           16.25     18.84     13.96     nC
+Code found                               16        11        21
+Charge at the code found, 27 C           16.25     15.68     16.10     nC
+Code-7 charge held at the corner         16.25     15.65     16.17     nC
+Error held at the corner, worse phase    1.58      -2.24     1.08      %
 Codes to the nearer end of the range     15        11        10
 =======================================  ========  ========  ========  =====
 
@@ -502,7 +528,7 @@ corner's own supplies and temperature.
    Code-7 cathodic charge at each trim code that the search ran, at 27 C,
    4.3 V and 1.55 V with each corner's process and passives. Squares mark
    the code chosen, and the band is 16 nC within 5%. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 03:43 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
 
 6.1 Error Model
 ---------------
@@ -523,17 +549,21 @@ with a transistor code-7 pair at that trim are given in the following table.
 =======================================  ========  ========  ========  =====
 Quantity                                 tt        ss_cold   ff_hot    Unit
 =======================================  ========  ========  ========  =====
-Code found on the model                  15        11        21
-Model, cathodic / anodic                 15.80 /   15.69 /   16.74 /   nC
-                                         15.78     15.66     16.72
-Transistors, cathodic / anodic           15.84 /   15.71 /   16.66 /   nC
-                                         15.84     15.70     16.64
-Agreement, worse phase                   0.392     0.269     0.479     %
-Noise on V_m, reset / comparator         170 / 63  152 / 62  196 / 55  uV
-Random charge a phase, estimate          3.1       2.8       3.6       pC
+Code found on the model                  16        12        21
+Model, cathodic / anodic                 16.20 /   16.26 /   16.11 /   nC
+                                         16.18     16.23     16.09
+Transistors, cathodic / anodic           16.25 /   16.30 /   16.17 /   nC
+                                         16.25     16.29     16.14
+Agreement, worse phase                   0.426     0.378     0.384     %
+Noise on V_m, reset / comparator         170 / 62  152 / 59  196 / 63  uV
+Random charge a phase, estimate          3.2       2.9       3.6       pC
 =======================================  ========  ========  ========  =====
 
-The model's search finds the code of the transistor search at every corner.
+The model's search finds the code of the transistor search at tt and
+ff_hot. At ss_cold codes 11 and 12 lie almost equally far from 16 nC, 0.32
+and 0.33 nC on the transistors and 0.34 and 0.29 nC on the model, so the
+model keeps code 12 where the transistors keep 11, and the transistor pair
+of this table runs at code 12.
 
 7. Mismatch
 ===========
@@ -549,9 +579,9 @@ of its units.
 Row                                      Limit         Figure    Source
 =======================================  ============  ========  ===========================
 Mirror ratio spread, sigma/mean          at most 3%    2.49%     schematic, 30 samples
-Comparator trip point, sigma             at most 3 mV  1.59 mV   schematic, 30 samples
-Mirror ratio spread, sigma/mean          at most 3%    2.43%     extracted in situ, 20 samples
-Comparator trip level, sigma             at most 3 mV  1.75 mV   extracted in situ, 20 samples
+Comparator trip point, sigma             at most 3 mV  1.76 mV   schematic, 30 samples
+Mirror ratio spread, sigma/mean          at most 3%    2.30%     extracted in situ, 20 samples
+Comparator trip level, sigma             at most 3 mV  1.47 mV   extracted in situ, 20 samples
 =======================================  ============  ========  ===========================
 
 The production trim of section 6 runs on the model of each sample. The
@@ -561,11 +591,11 @@ run S and the model.
 ==============================================  ==========  ========================
 Quantity                                        Limit       Figure
 ==============================================  ==========  ========================
-Code-7 charge before trim, sigma/mean (tt)      reported    2.39%
-Error after trim, held at tt (20 samples)       -5 to 5%    -1.629 to +1.299%
-Error after trim at ss_cold process (5)         -5 to 5%    -1.529 to +0.158%
-Error after trim at ff_hot process (5)          -5 to 5%    -0.602 to +0.644%
-Codes to the nearer end, ss_cold / ff_hot       at least 3  10 / 8
+Code-7 charge before trim, sigma/mean (tt)      reported    2.16%
+Error after trim, held at tt (20 samples)       -5 to 5%    -1.602 to +1.564%
+Error after trim at ss_cold process (5)         -5 to 5%    -1.955 to +1.414%
+Error after trim at ff_hot process (5)          -5 to 5%    -1.398 to +0.498%
+Codes to the nearer end, ss_cold / ff_hot       at least 3  11 / 9
 ==============================================  ==========  ========================
 
 .. figure:: mismatch.png
@@ -573,30 +603,33 @@ Codes to the nearer end, ss_cold / ff_hot       at least 3  10 / 8
 
    Code-7 charge against 16 nC over the 20 mismatch samples at tt, at trim
    code 16 (left) and after the production trim on each sample's model
-   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 03:43
+   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 07:02
    UTC).
 
-The trim is found at 27 C and then held. Over the same 20 samples, held at
-0 C and 70 C at 4.3 V and 1.55 V, the model gives the errors in the
-following table (``make records``, 2026-12-21 04:25, outside CI).
+The trim is found at 27 C and then held. Over the same 20 samples, each
+characterised in situ at 0 C and 70 C at 4.3 V and 1.55 V, the model gave
+the errors in the following table (``make records``, 2026-12-21 07:29 UTC,
+commit 24c540a, outside CI).
 
-==============================================  ==========  ========================
-Quantity                                        Limit       Figure
-==============================================  ==========  ========================
-Error held at 0 C (20 samples)                  -5 to 5%    -2.41 to +0.78%
-Error held at 70 C (20 samples)                 -5 to 5%    +2.71 to +6.28%, 6 above
-==============================================  ==========  ========================
+================================  ==========  ==================
+Quantity                          Limit       Figure
+================================  ==========  ==================
+Error held at 0 C (20 samples)    -5 to 5%    -1.64 to +1.44%
+Error held at 70 C (20 samples)   -5 to 5%    -1.39 to +1.89%
+================================  ==========  ==================
 
-The held trim misses the accuracy limit at 70 C for six of the 20 samples.
-From 27 C to 70 C the code-7 charge rises 3.4 to 5.6% at the three
-processes, mostly because V_m starts its ramp about 12 mV lower after a
-reset. The cause is not confirmed, and the figure stands unmet in the
-project's pending list. At the sign-off corners the accuracy holds (section
-5.2).
+On the earlier circuit, with comparator loads of w=0.5 l=16, the code-7
+charge rose 3.4 to 5.6% from 27 C to 70 C and six of the 20 samples missed
+the limit at 70 C. The rise came from the comparator's input pair, which sat
+in triode just after each reset at 70 C, and the loads of section 5.2
+remove it (Stimulator Macro Design Notes, section 5.10).
 
 A seed draws a different chip on another netlist, so a sample is only
-compared with itself on the same netlist. The worst sample at tt was rerun
-on transistors in the same configuration, as the design notes record.
+compared with itself on the same netlist. The worst sample at tt, seed 11 at
+-1.602% on the model, was rerun on transistors in the same configuration
+(``make worst-sample``, 2026-12-21 07:38 UTC, commit 24c540a, outside CI).
+It printed the same mirror ratio and comparator offset, chose the same code
+16, and gave -1.240%.
 
 8. Logic Timing
 ===============
@@ -625,7 +658,7 @@ A phase ends asynchronously. The step counter runs on STEP, and its
 registered terminal flag removes the active switches directly. In the code-2
 pair of section 5.4 the electrode current stopped 0.02 us after the last
 STEP of each phase. The phase logic sees the flag through two registers, so
-the bridge stays off for 12 to 13 cycles between the phases (84 us in that
+the bridge stays off for 12 to 13 cycles between the phases (85 us in that
 pair).
 
 The step watchdog ends a phase when no STEP arrives for 45 cycles (300 us)
@@ -687,7 +720,7 @@ Check                                  Result
 =====================================  ===================================
 DRC, the kit's KLayout deck and Magic  no violation
 LVS, Magic and Netgen                  141 devices and 13 ports match
-Extracted wiring                       3,997 fF, capacitance only
+Extracted wiring                       3,988 fF, capacitance only
 Planted layout fault (TRIM gate via)   caught by LVS
 =====================================  ===================================
 

@@ -111,7 +111,12 @@ times), so the jump comes from KLU's pivoting on the latch. A 2 x 2 um MIM
 capacitor on each latch node (about 9 fF) gave the same STEP time with KLU
 at no CPU cost, at ss_cold and on the failing mismatch sample at tt, and is
 kept. A run whose check still fails is repeated with a maximum step of
-125 ns, then 50 ns, and fails after that.
+125 ns, then 50 ns, and fails after that. With the comparator loads of 5.10
+the check caught such a STEP in 23 of about 110 pair runs of the first
+sign-off, against one before. The one read closely fired 9 mV below the
+trip level. Every repeat counted correctly at 125 ns but one, which needed
+50 ns, so about a fifth of the pairs run twice, and the sign-off still
+took 19.7 minutes.
 
 3. H-Bridge
 ===========
@@ -364,9 +369,9 @@ solver now started both N shifters set (gates at 3.35 V). As VDD rose
 through 1 V, each input overrode its latch through the load device, about
 2 us at up to 17 uA, and no leg conducted. The deck now gives the operating
 point a node set at the reset state, which the cold start (storage first,
-VDD after it) reaches on its own. The same peak is met after a loss of VDD
-in a phase, when the N shifter that was on stays set until VDD returns.
-That case has no row yet.
+VDD after it) reaches on its own. Both N switches are on in REST and one is
+on in a phase, so a loss of VDD leaves those N shifters set, and the same
+peak is met when VDD returns. That case has no row yet.
 
 7. Trim Array
 =============
@@ -684,6 +689,37 @@ not confirmed. The accuracy rows hold at the lock's corners (4.13% at
 ff_hot is the nearest), but a part trimmed at 27 C on the slow process and
 run at 70 C reaches 4.9% on the model.
 
+The cause was the comparator's input device falling into triode after each
+reset at 70 C (5.10). With the new loads, ``make records`` ran again on
+2026-12-21 at 07:25 on commit 24c540a (the model's trim codes 16, 12 and
+21). The held trim then gave the errors below, and the code-7 charge moved
+by at most 0.5% between 0 C and 70 C on each process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, trim code
+     - 0 C
+     - 35 C
+     - 70 C
+   * - tt, 16
+     - +1.31 %
+     - +1.27 %
+     - +1.41 %
+   * - ss, 12
+     - +1.86 %
+     - +1.80 %
+     - +1.89 %
+   * - ff, 21
+     - +0.25 %
+     - +0.24 %
+     - +0.72 %
+
+From 3.5 V to 4.5 V of storage the code-7 cathodic charge moved by 0.12 nC
+at tt (16.11 to 16.23 nC), 0.13 nC at ss_cold and 0.11 nC at ff_hot, the
+model's INL stayed at or below 0.0034 step and its balance at or below
+0.031 nC.
+
 12.6 Held trim over the mismatch run
 ------------------------------------
 
@@ -694,8 +730,12 @@ ran from -2.41 to +0.78%. At 70 C they ran from +2.71 to +6.28%, and six
 samples (seeds 3, 7, 8, 12, 14 and 20) were above 5%, so the held trim
 misses the accuracy limit at the top of the temperature range for about a
 third of parts. The rise is the temperature drift of 12.5 added to each
-sample's trim residue. This stands unmet in ``signoff/pending`` until the
-drift is found and removed.
+sample's trim residue.
+
+After the comparator loads of 5.10, the same run on 2026-12-21 at 07:29
+(commit 24c540a) gave -1.64 to +1.44% at 0 C and -1.39 to +1.89% at 70 C
+over the same 20 samples, against -1.60 to +1.56% at the production
+conditions, so every sample holds its trim across the temperature range.
 
 12.7 Worst mismatch sample on transistors
 -----------------------------------------
@@ -712,3 +752,13 @@ transistors gave 16.326 nC and the model 16.285 nC (0.25% apart).
 ``--samples 9``, which reruns samples 1 to 8 first. That run was started
 and stopped after 34 minutes on a machine loaded by the records, and the
 sample was run alone instead (``records/worst_sample.py`` compared the two).
+
+After the comparator loads of 5.10, the worst of model_mc's samples in the
+clean-clone sign-off of 2026-12-21 07:02 (commit d43a2a9) was seed 11, at
+-1.602% after the model's production trim (code 16, ratio 16,126.99, offset
+0.866 mV). ``make worst-sample`` on that run's model_mc logs, started at
+07:38 on commit 24c540a, reran samples 1 to 11 of the transistor ``trim``
+bench. Sample 11 printed the same ratio and offset, so it ran the same chip.
+Its search also chose code 16, and the held pair gave 15.812 and 15.802 nC,
+an error of -1.240% against the model's -1.602%. Its held pair repeated once
+at 125 ns after three STEPs with no comparator decision (2.8).

@@ -210,8 +210,9 @@ the schematic unless they say extracted.
        in two stages (unit-tested against the binary search), and the
        extraction is simulated with its parallel units merged.
      - ``.ci/run`` time and the CPU times in the README. With the error
-       model added the clean-clone run took 38.9 minutes, which
-       ``signoff/pending`` lists as unmet.
+       model added the clean-clone run took 38.9 minutes. With the
+       controller's inputs fed straight to the logic's bridge (design
+       notes 10.5) it took 19.7 minutes.
    * - R19
      - A missing logic model let every pair run to its bound.
      - False verdict, CI time

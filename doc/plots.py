@@ -320,12 +320,23 @@ def draw_charge_against_code(run, out):
 
 
 def pair_raw(folder, code):
-    """Raw file of the one pair of the given code in a codes bench's corner folder."""
+    """Raw file of the pair of the given code in a codes bench's corner folder.
+
+    A pair repeated at a shorter step limit keeps its first run's folder
+    beside the repeat's (NAME_step125n), and the bench measures the last.
+    """
     folder = Path(folder)
-    found = sorted(folder.glob(f"pair_c{code}_t*/pair_c{code}_t*.raw"))
-    if len(found) != 1:
-        raise PlotInputError(f"{folder}: {len(found)} raw files of a code-{code} pair, 1 expected")
-    return found[0]
+    pattern = re.compile(rf"pair_c{code}_t(\d+)(?:_step(\d+)n)?$")
+    runs = []
+    for path in folder.glob(f"pair_c{code}_t*"):
+        match = pattern.match(path.name)
+        if match and (path / f"{path.name}.raw").is_file():
+            step = int(match.group(2)) if match.group(2) else None
+            runs.append((match.group(1), step, path / f"{path.name}.raw"))
+    trims = {trim for trim, _, _ in runs}
+    if len(trims) != 1:
+        raise PlotInputError(f"{folder}: code-{code} pairs at {len(trims)} trim codes, 1 expected")
+    return min(runs, key=lambda run: run[1] if run[1] is not None else float("inf"))[2]
 
 
 def draw_pair(run, out):

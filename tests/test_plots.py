@@ -194,3 +194,29 @@ def test_readers_do_not_import_matplotlib():
             f"module = importlib.util.module_from_spec(spec); spec.loader.exec_module(module); "
             f"sys.exit('matplotlib' in sys.modules)")
     assert subprocess.run([sys.executable, "-c", code], cwd=ROOT).returncode == 0
+
+
+def _pair_folder(root, name):
+    folder = root / name
+    folder.mkdir()
+    (folder / f"{name}.raw").write_bytes(b"")
+    return folder
+
+
+def test_pair_raw_takes_the_repeat_at_the_shortest_step(tmp_path):
+    for name in ("pair_c2_t16", "pair_c2_t16_step125n", "pair_c2_t16_step50n", "pair_c1_t16"):
+        _pair_folder(tmp_path, name)
+    assert plots.pair_raw(tmp_path, 2).name == "pair_c2_t16_step50n.raw"
+    assert plots.pair_raw(tmp_path, 1).name == "pair_c1_t16.raw"
+
+
+def test_pair_raw_at_two_trim_codes_fails(tmp_path):
+    _pair_folder(tmp_path, "pair_c2_t16")
+    _pair_folder(tmp_path, "pair_c2_t15")
+    with pytest.raises(plots.PlotInputError):
+        plots.pair_raw(tmp_path, 2)
+
+
+def test_missing_pair_raw_fails(tmp_path):
+    with pytest.raises(plots.PlotInputError):
+        plots.pair_raw(tmp_path, 2)

@@ -52,41 +52,52 @@ extraction.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of 2026-12-21 that
-started at 03:43 (`.ci/run`, both configurations side by side), in which
-`signoff run signoff/stimulator.toml` and `signoff run
-signoff/monitor_core.toml` both ended SIGNOFF PASS. In the first table every
-figure comes from the extracted core (Magic's extraction of `monitor_core`,
-reduced as section 3 says) with the bridge, shifters, one-shot and logic
-buffers as schematics and the logic co-simulated. The sign-off's own table
-labels these figures "schematic", because the other leaf cells are; the
-run's `netlists/monitor_core.spice` is the extraction.
+The figures below come from the clean-clone CI run of commit d43a2a9 that
+started on 2026-12-21 at 07:02 UTC (`.ci/run`, both configurations side by
+side). In it `signoff run signoff/monitor_core.toml` ended SIGNOFF PASS, and
+`signoff run signoff/stimulator.toml` ended SIGNOFF FAIL on a single row,
+`power_up_peak` at ff_hot (17,362 nA against at most 1000 nA). That reading
+was a fault of the bench, whose operating point started both N shifters set
+(`doc/design_notes.rst`, section 6.7). The power-up rows at ff_hot therefore
+come from `signoff sim signoff/stimulator.toml power_up --corner ff_hot` on
+commit 24c540a, which holds the fix, started at 07:24 UTC the same morning,
+and those at tt and ss_cold from the CI run. In the first table every figure
+comes from the extracted core (Magic's extraction of `monitor_core`, reduced
+as section 3 says) with the bridge, shifters and one-shot as schematics, the
+kit buffers on STEP and on the logic's outputs at transistor level, and the
+logic co-simulated. The sign-off's own table labels these figures
+"schematic", because the other leaf cells are; the run's
+`netlists/monitor_core.spice` is the extraction.
 
 | Row                | Limit          | tt      | ss_cold | ff_hot  | Unit |
 |--------------------|----------------|---------|---------|---------|------|
 | function_typical (codes 0 to 7 failed) | 0 | 0   |         |         |      |
 | function_corners (codes 1, 2, 4, 7 failed) | 0 | 0 | 0     | 0       |      |
-| balance            | at most 0.2    | 0.0026  | 0.0105  | 0.0153  | nC   |
-| balance_stretch    | at most 0.1    | 0.0026  | 0.0105  | 0.0153  | nC   |
-| accuracy (after trim) | -5 to 5     | -1.025  | -1.855  | 4.129   | %    |
-| linearity          | at most 0.25   | 0.0017  | 0.0022  | 0.0025  | step |
-| wakeup             | at most 10     | 5.49    | 9.28    | 5.72    | us   |
-| wakeup_stretch     | at most 2      | 5.49 (missed) | 9.28 (missed) | 5.72 (missed) | us |
-| supply             | at most 200    | 138.5   |         |         | nA   |
+| balance            | at most 0.2    | 0.0038  | 0.0114  | 0.0272  | nC   |
+| balance_stretch    | at most 0.1    | 0.0038  | 0.0114  | 0.0272  | nC   |
+| accuracy (after trim) | -5 to 5     | 1.578   | -2.241  | 1.080   | %    |
+| linearity          | at most 0.25   | 0.0018  | 0.0022  | 0.0020  | step |
+| wakeup             | at most 10     | 5.49    | 9.32    | 5.74    | us   |
+| wakeup_stretch     | at most 2      | 5.49 (missed) | 9.32 (missed) | 5.74 (missed) | us |
+| supply             | at most 200    | 137.5   |         |         | nA   |
 | leakage            | at most 5      |         |         | 0.093   | nA   |
 | trim_margin (codes to the nearer end) | at least 8 | 15 | 11 | 10   |      |
-| open_electrode_fault / cathodic / anodic | 1, at most 307 us, 0 | 1, 300, 0 | 1, 300, 0 | 1, 300, 0 | |
+| open_electrode_fault / cathodic / anodic | 1, at most 307 us, 0 | 1, 300.02, 0 | 1, 300.02, 0 | 1, 300.02, 0 | |
 | power_loss_charge  | at most 2.29   | 0.097   | 0.059   | 0.127   | nC   |
 | power_loss_leg_current | at most 5  | 0.042   | 0.033   | 0.092   | nA   |
-| power-up charges (three orders) | at most 2.29 | below 2e-9 | below 2e-9 | below 2e-9 | nC |
+| power-up charges (three orders, worst) | at most 2.29 | 1.1e-9 | 1.1e-9 | 4.2e-10 (rerun) | nC |
+| power_up_peak (VDD late) | at most 1000 | 115 | 55.1    | 1.31 (rerun) | nA |
 
 The trim search ran at 27 C, 4.3 V and 1.55 V on each corner's process,
-resistors and capacitors (codes 15, 11 and 21), and the code was then held at
+resistors and capacitors (codes 16, 11 and 21), and the code was then held at
 the corner's own conditions. The code-7 charge at mid trim (code 16) was
-16.36, 19.06 and 14.03 nC. The supply figure holds 61.5 nA of analog current,
+16.25, 18.84 and 13.96 nC. The supply figure holds 60.5 nA of analog current,
 50 nA of bias input and 27.0 nA of logic (OpenSTA, 48.6 nW at 1.8 V, on the
-synthesised netlist). The accuracy at ff_hot, 4.1%, is the row with the least
-margin: the code held from 27 C gives 3.1% more charge at 70 C and 4.5 V.
+synthesised netlist). The accuracy at ss_cold, -2.2%, is the row with the
+least margin, and most of it is the trim step, because codes 11 and 12 give
+2.0% below and above 16 nC at 27 C. At ff_hot the code held from 27 C gives
+0.5% more charge at 70 C and 4.5 V, where the earlier comparator loads gave
+3.1% (`doc/design_notes.rst`, section 5.10).
 
 The error model's figures come from the same run. The model is characterised
 in situ on the whole macro with the extracted core at each corner, and the
@@ -94,13 +105,13 @@ mismatch samples draw their mismatch on that same netlist.
 
 | Row                          | Limit      | Figure                                  | Source |
 |------------------------------|------------|-----------------------------------------|--------|
-| model_agreement (code 7, worse phase) | at most 3 % | 0.392 / 0.269 / 0.479 % (tt / ss_cold / ff_hot) | model against extracted |
-| accuracy_mismatch (20 samples, tt) | -5 to 5 % | -1.629 to +1.299 %                  | model |
-| spread_before_trim (20 samples, stretch, reported) | | 2.39 % sigma/mean                | model |
-| mirror_ratio_spread_insitu (20 samples) | at most 3 % | 2.43 % sigma/mean              | extracted, in situ |
-| comparator_offset_sigma_insitu (20 samples) | at most 3 mV | 1.75 mV                   | extracted, in situ |
-| production_trim_error (5 samples each) | -5 to 5 % | ss_cold -1.529 to +0.158, ff_hot -0.602 to +0.644 % | model |
-| production_trim_margin (5 samples each) | at least 3 | ss_cold 10, ff_hot 8 codes      | model |
+| model_agreement (code 7, worse phase) | at most 3 % | 0.426 / 0.378 / 0.384 % (tt / ss_cold / ff_hot) | model against extracted |
+| accuracy_mismatch (20 samples, tt) | -5 to 5 % | -1.602 to +1.564 %                  | model |
+| spread_before_trim (20 samples, stretch, reported) | | 2.16 % sigma/mean                | model |
+| mirror_ratio_spread_insitu (20 samples) | at most 3 % | 2.30 % sigma/mean              | extracted, in situ |
+| comparator_offset_sigma_insitu (20 samples) | at most 3 mV | 1.47 mV                   | extracted, in situ |
+| production_trim_error (5 samples each) | -5 to 5 % | ss_cold -1.955 to +1.414, ff_hot -1.398 to +0.498 % | model |
+| production_trim_margin (5 samples each) | at least 3 | ss_cold 11, ff_hot 9 codes      | model |
 
 The logic rows come from the same run. The flow is the kit's stock
 OpenROAD flow on sky130hd, timed at the slow (ss, -40 C, 1.44 V) and fast
@@ -122,25 +133,23 @@ core's own row comes from its full extraction.
 |--------------------------|------------------|---------|---------|---------|------|
 | mirror_ratio (35 uA)     | 15,809 to 17,473 | 16,523  | 16,621  | 16,456  |      |
 | mirror_ratio_spread (30 samples) | at most 0.03 | 0.0249 |     |         |      |
-| comparator_offset_sigma (30 samples) | at most 3 | 1.59 |    |         | mV   |
-| comparator_delay (2.5 mV/us) | at most 1.5  | 0.81    | 0.91    | 0.69    | us   |
-| step_loop (2.5 mV/us)    | at most 2.5      | 1.29    | 1.49    | 1.12    | us   |
+| comparator_offset_sigma (30 samples) | at most 3 | 1.76 |    |         | mV   |
+| comparator_delay (2.5 mV/us) | at most 1.5  | 0.93    | 0.99    | 0.86    | us   |
+| step_loop (2.5 mV/us)    | at most 2.5      | 1.41    | 1.57    | 1.29    | us   |
 | one_shot_pulse           | 0.3 to 1         | 0.46    | 0.54    | 0.41    | us   |
-| trim_reach_low / high    | -40 / +40        | -58.6 / +54.9 | -60.1 / +56.3 | -55.3 / +51.8 | % |
+| trim_reach_low / high    | -40 / +40        | -59.1 / +55.3 | -60.4 / +56.5 | -57.5 / +53.8 | % |
 | bridge on-resistance P / N | at most 1000   | 463 / 393 | 522 / 504 | 481 / 406 | Ohm |
-| core_step_code16 (extracted core) | -25 to 25 | 1.4  | 17.4    | -9.3    | %    |
+| core_step_code16 (extracted core) | -25 to 25 | 0.6  | 17.0    | -13.3   | %    |
 
 `signoff/monitor_core.toml` also gives zero DRC errors in the kit's KLayout
 deck and in Magic, an LVS match, a core area of 56,210 um^2, and catches
 its planted layout fault. `doc/datasheet.rst` gives every row with its
 source and run.
 
-Two figures stand unmet in `signoff/pending`. The model's records (`make
-records`) hold each mismatch sample's trim at 0 C and 70 C: at 70 C six of
-the 20 samples exceed 5% (up to 6.28%), because the code-7 charge rises 3.4
-to 5.6% from 27 C to 70 C, with a cause not yet confirmed. The sign-off
-corners themselves hold. The whole sign-off also takes longer than its
-30-minute aim (section 3).
+Nothing stands in `signoff/pending`. The model's records (`make records`,
+section 4) hold each mismatch sample's production trim at 0 C and 70 C
+within -1.64 to +1.89%, and the whole sign-off runs within its 30-minute aim
+(section 3).
 
 ## 3. Sign-off
 
@@ -168,11 +177,10 @@ instantiates `monitor_core` simulates its extraction, which Magic writes and
 `m=N mult=N`, so a merged group draws the mismatch of N units) and dropping
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
-The whole sign-off takes longer than its 30-minute aim. The CI run above took
-38.9 minutes on 8 cores (274 CPU minutes), and the next clean-clone run, of
-05:10 the same morning, 34.7 minutes (250 CPU minutes). Of that time the error model's
-in-situ characterisation and its 30 mismatch samples take about 97 CPU
-minutes. `signoff/pending` lists this.
+The whole sign-off runs within its 30-minute aim. The clean-clone CI run of
+2026-12-21 07:02 took 19.7 minutes on 8 cores (136 CPU minutes), against
+34.7 to 38.9 minutes before the controller's inputs bypassed their kit
+buffers (`doc/design_notes.rst`, section 10.5).
 
 ## 4. Quick Start
 
@@ -230,8 +238,12 @@ edges, recharges the 100 nF storage through 200 kOhm (20 ms), loads it with
 a 100 kOhm electrode, and starts each pair from the settled disabled state.
 The pair is the plain deck `benches/pair.sp`, whose fields (code, trim bits,
 conditions, probes and stop) `benches/sim.py` fills in. The logic runs in
-Icarus through d_cosim, and every logic input and output passes a
-sky130_fd_sc_hd buffer at transistor level. Because d_cosim does not survive
+Icarus through d_cosim. STEP passes a sky130_fd_sc_hd buffer at transistor
+level on its way in, and every logic output drives the analog through one.
+The controller's inputs (clock, reset, start, enable, code and trim bits)
+touch no analog block and reach the logic's bridge directly, because a kit
+buffer switching at every clock edge took more than half the CPU of a pair
+(`doc/design_notes.rst`, section 10.5). Because d_cosim does not survive
 an ngspice reset, each pair is one ngspice run, and the benches that need
 several pairs are commands that run their pairs side by side, one process
 and one folder a pair. Every pair checks that each STEP follows a comparator
@@ -241,25 +253,26 @@ stages: the code-16 charge, then the two codes around the predicted target
 beside the held pair at the predicted code.
 
 The table gives each bench with its CPU time on the extracted core, summed
-over its corners and samples. For the command benches it is the CPU time of
-their ngspice runs, which each bench prints, from the CI run of 2026-12-21 at
-03:43, with the machine fully loaded. For the decks it is the user time of
-`signoff sim signoff/stimulator.toml BENCH -j 1` over the bench's corners,
-measured on 2026-12-20.
+over its corners and samples. For the command benches it is the CPU time that
+each bench prints (of its ngspice runs, or of the logic tools for `logic`,
+`logic_reset` and `flow`), from the clean-clone CI run of commit d43a2a9
+started on 2026-12-21 at 07:02 UTC, the run of section 2. For the decks it is
+the user time of `signoff sim signoff/stimulator.toml BENCH -j 1` over the
+bench's corners, measured on 2026-12-20 on the circuit before that commit.
 
 | Bench              | Kind    | Corners, samples | Content                                           | CPU, all corners |
 |--------------------|---------|------------------|---------------------------------------------------|------------------|
-| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 29.1 min |
-| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 51.4 min (ss_cold 18.6) |
-| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 41.9 min (ss_cold 19.0) |
-| `wakeup`           | command | every            | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final | 5.4 min |
-| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 9.3 min |
-| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 6.3 min |
-| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 33.4 min |
-| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 38.7 min |
-| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 25.1 min |
+| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 16.6 min |
+| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 28.3 min (ss_cold 9.7) |
+| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 23.6 min (ff_hot 9.2) |
+| `wakeup`           | command | every            | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final | 1.6 min |
+| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 4.5 min |
+| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 1.4 min |
+| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 14.1 min |
+| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 16.6 min |
+| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 7.0 min |
 | `logic`, `logic_reset` | command | none       | self-checking RTL bench (20 cases), Icarus reset test | under 0.1 min |
-| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 3.7 min (measured alone) |
+| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 3.3 min |
 | `leakage`          | deck    | ff_hot           | bridge at rest, storage current                   | 0.3 min |
 | `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | 1.1 min |
 | `power_up`         | deck    | every            | VDD late, storage late, and both from cold        | 2.9 min |
