@@ -133,20 +133,14 @@ corners of section 4 unless the table names one.
 =====  ====================================================  ================  ==================
 Run    Configuration                                         Started (UTC)     Verdict
 =====  ====================================================  ================  ==================
-S      ``signoff/stimulator.toml``                           2026-12-21 07:02  FAIL, one row
-C      ``signoff/monitor_core.toml``                         2026-12-21 07:02  PASS
-P      ``signoff/stimulator.toml``, ``power_up`` at ff_hot   2026-12-21 07:24  four rows met
+S      ``signoff/stimulator.toml``                           2026-12-21 07:57  PASS
+C      ``signoff/monitor_core.toml``                         2026-12-21 07:57  PASS
 =====  ====================================================  ================  ==================
 
 Runs S and C ran side by side in the clean-clone CI run (``.ci/run``) on
-commit d43a2a9. Run S failed on a single row, the peak storage current of
-the VDD-late power-up at ff_hot (17,362 nA against at most 1000 nA). That
-reading was a fault of the bench, whose operating point started both N
-shifters set, and the bench now starts them from their reset state
-(Stimulator Macro Design Notes, section 6.7). Run P is ``signoff sim
-signoff/stimulator.toml power_up --corner ff_hot`` on commit 24c540a, which
-holds that fix. The power-up rows quote run P at ff_hot and run S at tt and
-ss_cold.
+commit c50a35e. Every figure equals that of the CI run on commit d43a2a9 at
+07:02 the same morning but the power-up rows, whose bench was mended in
+between (Stimulator Macro Design Notes, section 6.7).
 
 A figure marked *extracted* comes from a whole-macro bench. There the drawn
 monitor core is Magic's extraction, with parallel units merged and every wire
@@ -400,17 +394,17 @@ The project's own rows on the whole macro are given in the following table.
      - extracted
    * - Power-up, VDD late, storage late, and both from cold: electrode charge
      - at most 2.29
-     - 1.13e-9
+     - 1.25e-9
      - nC
      - ss_cold
-     - S, P
+     - S
      - extracted
    * - Power-up, VDD late: peak storage current
      - at most 1000
-     - 115
+     - 60.9
      - nA
      - tt
-     - S, P
+     - S
      - extracted
    * - Charge of one step at code 16 and 30 uA, core alone, before trim
      - -25 to 25
@@ -420,7 +414,7 @@ The project's own rows on the whole macro are given in the following table.
      - C
      - extracted, full
 
-In run P the VDD-late peak at ff_hot is 1.31 nA. Both N switches are on in
+The VDD-late peak at ff_hot is 1.31 nA. Both N switches are on in
 REST and one is on in a phase, so a loss of VDD leaves those N shifters
 set. When VDD returns, each input overrides its latch with up to 17 uA from
 the storage for about 2 us at ff_hot, with no leg conducting, a case that
@@ -460,7 +454,7 @@ Level-shifter static storage current        at most 0.75       0.019     nA     
    Phase charge against Q_STIM at trim code 16. The line joins codes 0 to 7
    at tt, and the points give codes 1, 2, 4 and 7 at each corner, filled for
    the cathodic phase and open for the anodic one. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
 
 At trim code 16 the code-7 charge ranges from 14.1 nC (ff_hot) to 18.8 nC
 (ss_cold), against 16.3 nC at tt. The trim removes this spread (section 6).
@@ -473,7 +467,7 @@ At trim code 16 the code-7 charge ranges from 14.1 nC (ff_hot) to 18.8 nC
    intervals, and the dashed lines mark STEP. The pair is the bench's rerun
    at a 125 ns step limit, which it keeps after a solver jump of the
    one-shot latch in the first run. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
 
 .. figure:: wakeup.png
    :width: 700px
@@ -483,7 +477,7 @@ At trim code 16 the code-7 charge ranges from 14.1 nC (ff_hot) to 18.8 nC
    from rest (solid) and from interphase (dashed). The dotted lines are each
    corner's tolerance, U_T ln 1.02 (0.47 to 0.59 mV), which moves a
    weak-inversion current by 2%. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
 
 The stage-2 gate sets the wake-up at every corner. The comparator bias
 settles within 4.3 us.
@@ -528,7 +522,7 @@ corner's own supplies and temperature.
    Code-7 cathodic charge at each trim code that the search ran, at 27 C,
    4.3 V and 1.55 V with each corner's process and passives. Squares mark
    the code chosen, and the band is 16 nC within 5%. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:02 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
 
 6.1 Error Model
 ---------------
@@ -603,7 +597,7 @@ Codes to the nearer end, ss_cold / ff_hot       at least 3  11 / 9
 
    Code-7 charge against 16 nC over the 20 mismatch samples at tt, at trim
    code 16 (left) and after the production trim on each sample's model
-   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 07:02
+   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 07:57
    UTC).
 
 The trim is found at 27 C and then held. Over the same 20 samples, each

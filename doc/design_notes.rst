@@ -111,12 +111,15 @@ times), so the jump comes from KLU's pivoting on the latch. A 2 x 2 um MIM
 capacitor on each latch node (about 9 fF) gave the same STEP time with KLU
 at no CPU cost, at ss_cold and on the failing mismatch sample at tt, and is
 kept. A run whose check still fails is repeated with a maximum step of
-125 ns, then 50 ns, and fails after that. With the comparator loads of 5.10
-the check caught such a STEP in 23 of about 110 pair runs of the first
-sign-off, against one before. The one read closely fired 9 mV below the
-trip level. Every repeat counted correctly at 125 ns but one, which needed
-50 ns, so about a fifth of the pairs run twice, and the sign-off still
-took 19.7 minutes.
+125 ns, then 50 ns, and fails after that. After the changes of 5.10 and
+10.5 the check caught such a STEP in 23 of about 110 pair runs of the first
+sign-off, against one before. In a code-4 pair at ff_hot, Q rose within
+10 ns while S, DONE and ENB were all low, and in a model run at tt the
+STEP came with V_m 9 mV short of the level of its repeat's decision. Every repeat counted correctly at 125 ns but one, which needed
+50 ns, so about a fifth of the pairs run twice. The sign-off took 19.7
+and 27.8 minutes in two clean-clone runs with the same jumps. Larger latch
+capacitors (3 x 3 um) and a first step limit of 125 ns were each tried on
+the ``codes`` and ``trim`` benches, and the jumps stayed at ff_hot.
 
 3. H-Bridge
 ===========
@@ -602,6 +605,44 @@ ns, the reset residual at most 1.23 mV, and the one-shot pulse 0.37 to 0.54
 us. In the mirror's block bench the stage-2 gate settled within 5.7 us after
 a HOLD and interphase (ff_passives_high) and within 6.9 us in the case where
 EN and the tail stop together, which the phase logic never produces.
+
+``make crossings`` ran again on 2026-12-21 at 08:50 on commit c50a35e,
+with the comparator loads of 5.10 and the controller's inputs of 10.5. No
+figure missed a row, and every pair delivered seven counted steps in both
+phases (three of the five pairs were repeated at a shorter step, 2.8). The
+comparator is slower with the new loads, most at ss_hot_low, and the trim
+reach grew by up to 3.7 points where the input pair now stays saturated.
+The figures that moved are given below. The mirror ratio, bridge current,
+switch resistance, shifter edges, reset residual and one-shot pulse stayed
+within 2% of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Comparator delay / loop, us
+     - Trim reach, %
+     - Code-7 charge at code 16, nC
+   * - ss_hot_low
+     - 1.03 / 1.55
+     - -60.1 / +56.3
+     - 18.80 / 18.79
+   * - ff_cold_high
+     - 0.83 / 1.27
+     - -57.8 / +54.1
+     - 13.93 / 13.95
+   * - ff_hot_low
+     - 0.88 / 1.27
+     - -57.5 / +53.8
+     - 14.01 / 13.99
+   * - ss_passives_low
+     - 0.97 / 1.41
+     - -56.9 / +53.3
+     - 13.80 / 13.83
+   * - ff_passives_high
+     - 0.89 / 1.45
+     - -60.8 / +56.9
+     - 18.84 / 18.79
 
 12. Error Model
 ===============

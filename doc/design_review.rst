@@ -212,7 +212,8 @@ the schematic unless they say extracted.
      - ``.ci/run`` time and the CPU times in the README. With the error
        model added the clean-clone run took 38.9 minutes. With the
        controller's inputs fed straight to the logic's bridge (design
-       notes 10.5) it took 19.7 minutes.
+       notes 10.5) it took 19.7 and 27.8 minutes in two clean-clone runs of the same
+       simulations.
    * - R19
      - A missing logic model let every pair run to its bound.
      - False verdict, CI time

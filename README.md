@@ -52,16 +52,12 @@ extraction.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit d43a2a9 that
-started on 2026-12-21 at 07:02 UTC (`.ci/run`, both configurations side by
-side). In it `signoff run signoff/monitor_core.toml` ended SIGNOFF PASS, and
-`signoff run signoff/stimulator.toml` ended SIGNOFF FAIL on a single row,
-`power_up_peak` at ff_hot (17,362 nA against at most 1000 nA). That reading
-was a fault of the bench, whose operating point started both N shifters set
-(`doc/design_notes.rst`, section 6.7). The power-up rows at ff_hot therefore
-come from `signoff sim signoff/stimulator.toml power_up --corner ff_hot` on
-commit 24c540a, which holds the fix, started at 07:24 UTC the same morning,
-and those at tt and ss_cold from the CI run. In the first table every figure
+The figures below come from the clean-clone CI run of commit c50a35e that
+started on 2026-12-21 at 07:57 UTC (`.ci/run`, both configurations side by
+side), in which both `signoff run` commands ended SIGNOFF PASS. Every
+figure equals that of the CI run of commit d43a2a9 at 07:02 the same
+morning but the power-up rows, whose bench was mended in between
+(`doc/design_notes.rst`, section 6.7). In the first table every figure
 comes from the extracted core (Magic's extraction of `monitor_core`, reduced
 as section 3 says) with the bridge, shifters and one-shot as schematics, the
 kit buffers on STEP and on the logic's outputs at transistor level, and the
@@ -85,8 +81,8 @@ logic co-simulated. The sign-off's own table labels these figures
 | open_electrode_fault / cathodic / anodic | 1, at most 307 us, 0 | 1, 300.02, 0 | 1, 300.02, 0 | 1, 300.02, 0 | |
 | power_loss_charge  | at most 2.29   | 0.097   | 0.059   | 0.127   | nC   |
 | power_loss_leg_current | at most 5  | 0.042   | 0.033   | 0.092   | nA   |
-| power-up charges (three orders, worst) | at most 2.29 | 1.1e-9 | 1.1e-9 | 4.2e-10 (rerun) | nC |
-| power_up_peak (VDD late) | at most 1000 | 115 | 55.1    | 1.31 (rerun) | nA |
+| power-up charges (three orders, worst) | at most 2.29 | 1.1e-9 | 1.3e-9 | 4.2e-10 | nC |
+| power_up_peak (VDD late) | at most 1000 | 60.9 | 55.1    | 1.31    | nA |
 
 The trim search ran at 27 C, 4.3 V and 1.55 V on each corner's process,
 resistors and capacitors (codes 16, 11 and 21), and the code was then held at
@@ -178,9 +174,13 @@ instantiates `monitor_core` simulates its extraction, which Magic writes and
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
 The whole sign-off runs within its 30-minute aim. The clean-clone CI run of
-2026-12-21 07:02 took 19.7 minutes on 8 cores (136 CPU minutes), against
-34.7 to 38.9 minutes before the controller's inputs bypassed their kit
-buffers (`doc/design_notes.rst`, section 10.5).
+section 2 took 27.8 minutes on 8 cores (191 CPU minutes), and the one of
+07:02 the same morning, which ran the same simulations, 19.7 minutes (136
+CPU minutes), so the machine's speed alone moved it by 40%. Before the
+controller's inputs bypassed their kit buffers it took 34.7 to 38.9 minutes
+(`doc/design_notes.rst`, section 10.5). About a fifth of the pair runs are
+repeated at a shorter step after a solver jump of the one-shot latch
+(section 2.8 of the same notes).
 
 ## 4. Quick Start
 
@@ -256,7 +256,8 @@ The table gives each bench with its CPU time on the extracted core, summed
 over its corners and samples. For the command benches it is the CPU time that
 each bench prints (of its ngspice runs, or of the logic tools for `logic`,
 `logic_reset` and `flow`), from the clean-clone CI run of commit d43a2a9
-started on 2026-12-21 at 07:02 UTC, the run of section 2. For the decks it is
+started on 2026-12-21 at 07:02 UTC, which ran the same simulations as the
+run of section 2. For the decks it is
 the user time of `signoff sim signoff/stimulator.toml BENCH -j 1` over the
 bench's corners, measured on 2026-12-20 on the circuit before that commit.
 
