@@ -35,7 +35,7 @@ XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=12 mult=12 ad=0.29 as=0
 XM1    D INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2    X INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Loads near weak inversion, so D sits low enough that the pair stays in
+* Loads in moderate inversion near weak, so D sits low enough that the pair stays in
 * saturation with V_m just reset to 0 V at 70 C; with w=0.5 l=16 D sat
 * 30 mV under TAIL there, the pair's gate charge loaded V_m early in each
 * ramp and the code-7 charge rose 3 to 6% from 27 C to 70 C. Two w=1 l=8

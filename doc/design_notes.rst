@@ -376,6 +376,15 @@ VDD after it) reaches on its own. Both N switches are on in REST and one is
 on in a phase, so a loss of VDD leaves those N shifters set, and the same
 peak is met when VDD returns. That case has no row yet.
 
+6.8 Plot read the abandoned run
+-------------------------------
+
+The first plots of the sign-off with the new comparator loads stopped,
+because the code-2 pair at tt held two raw files, the run that met a
+solver jump of the one-shot latch and its repeat at 125 ns (2.8). The plot
+script now reads the repeat at the shortest step, which is the run the
+bench measured, and fails when the pairs of a code sit at two trim codes.
+
 7. Trim Array
 =============
 

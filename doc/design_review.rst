@@ -58,7 +58,8 @@ until the covering run exists.
      - Weak long-channel pull-ups hold P1 and P2 off without VDD. The four
        bridge controls are decoded from the state.
      - Block bench ``hbridge`` (VDD held at 0), ``power_loss`` and
-       ``power_up`` on the whole macro at every corner.
+       ``power_up`` on the whole macro at every corner. VDD returning after a
+       loss with an N shifter set has no row yet (design notes 6.7).
    * - R4
      - A dead comparator lets a phase run to a fixed time-out, 63 nC
        cathodic, then an anodic phase with no target.

@@ -105,7 +105,9 @@ TAIL_TRACK     = 4500
 Y_LANDING      = 250            # Y via above the load drains
 TAIL_RISER     = 1000           # right of the well
 VREF_RISER     = 3000
-GAIN_N_OFFSET  = 1550           # XM6 and XMxoff right of the first B load
+# XM6 and XMxoff right of the first B load; 1.3 um left 0.34 um of select
+# spacing (0.38 needed) once the loads grew to w=1
+GAIN_N_OFFSET  = 1550
 CLAMP_OFFSET   = 3000
 BRIDGE_HEIGHT  = 400
 BRIDGE_OFFSET  = 1000           # above the load gates' lower edge

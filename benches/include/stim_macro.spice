@@ -6,7 +6,7 @@
 * controller (clock, reset, start, enable, code and trim bits) touch no
 * analog block and reach the logic's bridge as they arrive at the pins; a
 * kit buffer switching on every clock edge cost more than half the CPU of
-* a pair and moved no charge (design notes, section 10). STEP, which comes
+* a pair and moved no charge (design notes, section 10.5). STEP, which comes
 * from the one-shot, loads a kit buffer before its bridge, and each output
 * is driven onto the analog by one, so only the two bridge models sit at
 * the logic boundary.
