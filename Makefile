@@ -14,7 +14,7 @@ LOGIC   ?= $(BUILD)/logic
 SPICEINIT := $(BUILD)/spice/.spiceinit
 
 .PHONY: all rtl logic-power logic-bench flow bench pair crossings records worst-sample layout-png \
-        plots test clean print-hd-lib
+        layout-rules capm-rule antenna-rule plots test clean print-hd-lib
 
 all: rtl $(LOGIC)/stim_fsm.syn.v $(SPICEINIT) $(BUILD)/gds/monitor_core.gds \
      $(BUILD)/extracted/monitor_core.reduced.spice
@@ -65,6 +65,23 @@ $(BUILD)/gds/monitor_core.gds: $(wildcard layout/*.py)
 # Picture of the drawn core for the documents, committed with its generator
 layout-png: $(BUILD)/gds/monitor_core.gds
 	$(PYTHON) layout/render.py $< doc/monitor_core.png
+
+# ---------------------------------------------------------------------------
+# Layout rules that the sign-off's decks leave out
+# ---------------------------------------------------------------------------
+
+# Every drawn GDS; a further drawn cell is one more entry
+DRAWN := $(BUILD)/gds/monitor_core.gds
+
+layout-rules: capm-rule antenna-rule
+
+# capm.10, no MIM plate over an edge of nwell, diff, tap, poly, li1 or met1
+capm-rule: $(DRAWN)
+	$(PYTHON) layout/check_capm.py $(DRAWN)
+
+# Magic's antenna ratios against the kit's limit, about 90 s a cell
+antenna-rule: $(DRAWN)
+	$(PYTHON) layout/check_antenna.py --work $(BUILD)/antenna $(DRAWN)
 
 # Datasheet plots from the last sign-off run, outside CI because of matplotlib
 PLOT_VENV := $(BUILD)/plot-venv
@@ -131,10 +148,10 @@ worst-sample: all
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-# Unit tests, then signoff on every configuration, side by side; only
-# SIGNOFF FAIL or ERROR stops the run, and the pending list is printed
-# either way.
-test: all
+# Layout rules and unit tests, then signoff on every configuration, side by
+# side; only SIGNOFF FAIL or ERROR stops the run, and the pending list is
+# printed either way.
+test: all layout-rules
 	$(PYTHON) -m pytest -q tests
 	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	for config in $$configs; do \
