@@ -18,7 +18,7 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-TERMINALS = {"pfet": 4, "nfet": 4, "cap_mim": 2}
+TERMINALS = {"pfet": 4, "nfet": 4, "cap_mim": 2, "diode": 2}
 
 
 class ReduceError(RuntimeError):

@@ -29,17 +29,24 @@ STRIP_WIDTH = 400
 # Unit switch, substrate rail and gate tracks, from the capm corner
 # ---------------------------------------------------------------------------
 
-# The gate tracks run in the gaps between rows and never under a plate,
-# because a track under an off unit's floating plate adds to the charge it
-# keeps and cuts the reach of the trim.
+# capm.10 keeps nwell, diff, tap, poly, li1 and met1 from under a plate, so
+# each switch stands in the column gap beside its tab and the rail and the
+# gate tracks run in the gap below the row. A track under an off unit's
+# floating plate would also add to the charge it keeps and cut the reach.
 
 SWITCH_L    = 150
-RAIL_Y      = 800           # li-only ptap rail under every row of plates
+RAIL_Y      = -700          # li-only ptap rail in the gap below every row
 RAIL_HEIGHT = 400
-TRACK_FIRST = -700          # gate tracks in the gap below their row
+TRACK_FIRST = -1000         # gate tracks below the rail
 TRACK_PITCH = 420
 TRACK_WIDTH = 280
 TRACK_ROOM  = 4             # tracks that fit between the rows of plates
+
+# Antenna diodes (pw2nd_05v5). A track with a single gate on it is near the
+# kit's ratio of 400 on m2, so every track takes a diode at its bus end.
+DIODE       = 450           # diffusion side
+DIODE_Y     = -1630         # clear of the rail, between the tracks
+DIODE_X     = 400           # left of the bit's own bus
 
 # ---------------------------------------------------------------------------
 # Buses, reset switch and margins
@@ -49,6 +56,7 @@ BUS_OFFSET  = 2000          # first bus line beyond the array's last capm
 BUS_PITCH   = 800
 BUS_WIDTH   = 400
 SPINE_SPACE = 1800          # reset drain left of the array, clear of capm.11
+RESET_DIODE = 700           # gate pad to the diode centre
 MARGIN      = 2000
 
 NETS = ["VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
@@ -146,27 +154,47 @@ def rail(drawing, x1, x2, y):
     drawing.box("li", x1 + 40, y + 20, right - 40, y + RAIL_HEIGHT - 20)
 
 
-def switch(drawing, drain_x, y, gate):
-    """Minimum nfet_01v8 with its drain contact column centred on drain_x."""
+def switch(drawing, drain_x, y, gate, drain_side="right"):
+    """Minimum nfet_01v8 with its drain contact column centred on drain_x,
+    the drain on the given side of the gate."""
     sd = KINDS["nfet_01v8"]["sd"]
-    x = drain_x - (2 * sd + SWITCH_L - 40 - LICON // 2 - 20)
-    source, drain, gate_box = mos(drawing, "nfet_01v8", x, y, 0.42, SWITCH_L / 1000, gate=gate)
+    if drain_side == "right":
+        x = drain_x - (2 * sd + SWITCH_L - 40 - LICON // 2 - 20)
+    else:
+        x = drain_x - (60 + LICON // 2)
+    left, right, gate_box = mos(drawing, "nfet_01v8", x, y, 0.42, SWITCH_L / 1000, gate=gate)
+    source, drain = (left, right) if drain_side == "right" else (right, left)
     return x, source, drain, gate_box
 
 
-def tie_source(drawing, source, rail_y):
-    """li from the source contacts up to the rail."""
-    drawing.box("li", source[0] + 30, source[1] + 20, source[2] - 30, rail_y + 20)
+def tie_source(drawing, source, rail_edge):
+    """li from the source contacts to the near edge of the rail."""
+    drawing.box("li", source[0] + 30, min(source[1] + 20, rail_edge - 20), source[2] - 30,
+                max(source[3] - 20, rail_edge + 20))
+
+
+def diode(drawing, x, y, implant=True):
+    """pw2nd_05v5 antenna diode centred at (x, y), reached on m1. A row of
+    diodes closer than the nsdm spacing draws one implant strip instead."""
+    half = DIODE // 2
+    drawing.box("diff", x - half, y - half, x + half, y + half)
+    drawing.box("diode", x - half, y - half, x + half, y + half)
+    if implant:
+        drawing.box("nsdm", x - half - 125, y - half - 125, x + half + 125, y + half + 125)
+    drawing.box("licon", x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2)
+    drawing.box("li", x - LICON // 2 - 80, y - LICON // 2 - 80, x + LICON // 2 + 80,
+                y + LICON // 2 + 80)
+    mcon(drawing, x, y)
 
 
 def unit(drawing, x, y, net, track_y):
-    """One array unit at capm corner (x, y) with its switch under the tab.
+    """One array unit at capm corner (x, y) with its switch beside the tab.
 
     The switch drain rises to the bottom plate on the tab, its source goes
-    to the rail under the plate, and a bit's gate goes down to its track. A
-    fixed unit or a dummy (net None) keeps a shorted dummy switch that holds
-    the plate on VSS. An active unit takes a column of via3 under its V_m
-    strip, and a dummy ties its top plate to its tab by a via3 pair.
+    down to the rail below the row, and a bit's gate goes down to its track.
+    A fixed unit or a dummy (net None) keeps a shorted dummy switch that
+    holds the plate on VSS. An active unit takes a column of via3 under its
+    V_m strip, and a dummy ties its top plate to its tab by a via3 pair.
     """
     right = x + UNIT
     top = y + UNIT
@@ -181,21 +209,22 @@ def unit(drawing, x, y, net, track_y):
         middle = x + UNIT // 2
         drawing.cuts("via3", middle - 100, y + 200, middle + 100, top - 200, VIA3, VIA3_SPACE)
 
-    # Switch and bottom-plate stack
+    # Switch and bottom-plate stack; the gate contact sits above the channel,
+    # so the source li and the gate and drain m1 all drop straight down
     rail_y = y + RAIL_Y
     rail_middle = rail_y + RAIL_HEIGHT // 2
-    _, source, drain, gate = switch(drawing, right + VIA_X, y, "bottom")
+    _, source, drain, gate = switch(drawing, right + VIA_X, y, "top", drain_side="left")
     stack(drawing, *centre(drain))
-    tie_source(drawing, source, rail_y)
+    tie_source(drawing, source, rail_y + RAIL_HEIGHT)
     gate_x = centre(gate)[0]
     if track_y is None:
-        drawing.box("m1", gate_x - 85, gate[1], gate_x + 85, rail_middle)
+        drawing.box("m1", gate_x - 85, rail_middle, gate_x + 85, gate[3])
         mcon(drawing, gate_x, rail_middle)
         drain_x = centre(drain)[0]
-        drawing.box("m1", drain[0], drain[1], drain[2], rail_middle)
+        drawing.box("m1", drain[0], rail_middle, drain[2], drain[3])
         mcon(drawing, drain_x, rail_middle)
     else:
-        drawing.box("m1", gate_x - 160, track_y, gate_x + 160, gate[3])
+        drawing.box("m1", gate_x - 85, track_y, gate_x + 85, gate[3])
         via1(drawing, gate_x, track_y)
 
 
@@ -230,6 +259,16 @@ def draw(layout, fixed=FIXED_UNITS):
                         bus[net] + 185, track_y + TRACK_WIDTH // 2)
             via2(drawing, bus[net], track_y)
             top_track[net] = track_y
+            diode_x = bus[net] - DIODE_X
+            diode(drawing, diode_x, y + DIODE_Y, implant=False)
+            drawing.box("m1", diode_x - 85, min(track_y, y + DIODE_Y),
+                        diode_x + 85, max(track_y, y + DIODE_Y))
+            via1(drawing, diode_x, track_y)
+        if tracks:
+            ends = [bus[net] - DIODE_X for net in tracks]
+            reach = DIODE // 2 + 125
+            drawing.box("nsdm", min(ends) - reach, y + DIODE_Y - reach, max(ends) + reach,
+                        y + DIODE_Y + reach)
     for net in NETS[1:]:
         wires.append((net, bus[net], top_track[net] + 165))
 
@@ -244,12 +283,16 @@ def draw(layout, fixed=FIXED_UNITS):
     drawing.box("m4", strip_left, bus_y - STRIP_WIDTH // 2,
                 strip_x + STRIP_WIDTH // 2, bus_y + STRIP_WIDTH // 2)
 
-    # Reset switch left of the bus, tied to the top rail
+    # Reset switch left of the bus, tied to the top rail, with an antenna
+    # diode below its gate because RESET leaves on a long m3 run
     reset_left, source, drain, gate = switch(drawing, spine, bus_y - 210, "bottom")
     tie_source(drawing, source, (rows - 1) * PITCH_Y + RAIL_Y)
     stack(drawing, *centre(drain), top="m4")
     stack(drawing, *centre(gate))
     wires.append(("RESET", *centre(gate)))
+    gate_x = centre(gate)[0]
+    diode(drawing, gate_x, gate[1] - RESET_DIODE)
+    drawing.box("m1", gate_x - 85, gate[1] - RESET_DIODE, gate_x + 85, gate[1] + 10)
 
     # Substrate rails, tied to the VSS bus
     for row in range(rows):

@@ -23,6 +23,8 @@ X3 A G B VDD {PFET} ad=0.41 pd=2.41 as=0.41 ps=2.41 w=2 l=5
 X4 VDD VDD VDD VDD {PFET} ad=0.41 pd=2.41 as=0.41 ps=2.41 w=2 l=5
 X5 A VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5
 X6 A VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5
+X7 VSS G sky130_fd_pr__diode_pw2nd_05v5 perim=1.8 area=0.2025
+X8 VSS G sky130_fd_pr__diode_pw2nd_05v5 perim=1.8 area=0.2025
 Cw0 A B 1.5e-15
 .ends core
 """
@@ -34,7 +36,7 @@ def instances(text):
 
 def test_parallel_units_merge_in_either_orientation():
     text, (count_in, count_out, dropped) = reduction.reduce(EXTRACTED)
-    assert (count_in, count_out, dropped) == (7, 3, 1)
+    assert (count_in, count_out, dropped) == (9, 4, 1)
     merged = [fields for fields in instances(text) if PFET in fields and "as=0.82" in fields]
     assert len(merged) == 1 and merged[0][1:5] == ["A", "G", "B", "VDD"]
     assert merged[0][-2:] == ["m=3", "mult=3"]
@@ -48,6 +50,13 @@ def test_capacitors_merge_and_wires_stay():
     caps = [fields for fields in instances(text) if "sky130_fd_pr__cap_mim_m3_1" in fields]
     assert len(caps) == 1 and caps[0][-2:] == ["m=2", "mult=2"]
     assert "Cw0 A B 1.5e-15" in text
+
+
+def test_antenna_diodes_merge():
+    text, _ = reduction.reduce(EXTRACTED)
+    diodes = [fields for fields in instances(text) if "sky130_fd_pr__diode_pw2nd_05v5" in fields]
+    assert len(diodes) == 1 and diodes[0][1:3] == ["VSS", "G"]
+    assert diodes[0][-2:] == ["m=2", "mult=2"]
 
 
 def test_unknown_model_fails():
