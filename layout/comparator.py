@@ -62,11 +62,13 @@ NMOS_ROW = [("XMenn", 0.42, 0.5, "ENB", "EN", "VSS")] + [
 # Matched devices, A on the first net, B on the second
 # ---------------------------------------------------------------------------
 
-# The pair is one diffusion, so neighbours of one role share a drain and
-# the drains at both ends belong to A. Each load stands under the pair
-# drain of its own net, which gives the load order ABBA.
-PAIR_ORDER     = "ABBAABBA"
-PAIR_NETS      = {"A": ("D", "INP"), "B": ("X", "INM")}
+# The pair is one diffusion, so neighbours of one role share a drain. A
+# dummy gate (O) ends the diffusion on each side and shares the end A's
+# drain, so every pair finger has a gate beyond each of its terminals. The
+# dummies' gates are on VDD, above any pair source. Each load stands under
+# the pair drain of its own net, which gives the load order ABBA.
+PAIR_ORDER     = "OABBAABBAO"
+PAIR_NETS      = {"A": ("D", "INP"), "B": ("X", "INM"), "O": ("D", "VDD")}
 LOAD_ORDER     = "ABBA"
 LOAD_NETS      = {"A": "D", "B": "X"}
 
@@ -102,6 +104,7 @@ TAP_WIDTH      = 400
 PAIR_TO_LOADS  = 1200           # pair diffusion to the load drains
 D_TRACK        = 1500           # m2 tracks over the pair, from its diffusion edge
 TAIL_TRACK     = 4500
+OFF_TRACK      = 6500           # VDD to the dummy gates
 Y_LANDING      = 250            # Y via above the load drains
 TAIL_RISER     = 1000           # right of the well
 VREF_RISER     = 3000
@@ -332,10 +335,14 @@ def pair_terminals():
     centres = [END_SD - 60 - LICON // 2]
     centres += [left + nm(PAIR_L) + SHARED_SD // 2 for left in gate_left[:-1]]
     centres += [gate_left[-1] + nm(PAIR_L) + 60 + LICON // 2]
-    nets = [PAIR_NETS[roles[0]][0]]
-    for left, right in zip(roles, roles[1:]):
-        nets.append(PAIR_NETS[left][0] if left == right else "TAIL")
-    nets.append(PAIR_NETS[roles[-1]][0])
+
+    # Neighbours with one drain net share it, others share TAIL, and each
+    # end terminal takes the net its finger has left
+    drains = [PAIR_NETS[role][0] for role in roles]
+    inner = [left if left == right else "TAIL" for left, right in zip(drains, drains[1:])]
+    first = "TAIL" if inner[0] == drains[0] else drains[0]
+    last = "TAIL" if inner[-1] == drains[-1] else drains[-1]
+    nets = [first] + inner + [last]
     for index, role in enumerate(roles):
         assert sorted((nets[index], nets[index + 1])) == sorted((PAIR_NETS[role][0], "TAIL"))
     width = gate_left[-1] + nm(PAIR_L) + END_SD
@@ -356,10 +363,16 @@ def pair_block(drawing, y, track):
     implant(drawing, "pfet_01v8", -ISLAND_GAP - island, width + ISLAND_GAP + island, y, y + height)
 
     # Gates, contacted on narrow pads so that drops pass between them
-    inp, inm = [], []
+    inp, inm, off = [], [], []
     for role, left in zip(PAIR_ORDER, gate_left):
         x = left + length // 2
-        if role == "A":
+        if role == "O":
+            drawing.box("poly", left, y - 130, left + length, y + height + GATE_PAD)
+            pad = poly_contact(drawing, x, y + height + PAD_CENTRE)
+            drawing.box("m1", x - 85, y + OFF_TRACK, x + 85, pad[3])
+            via1(drawing, x, y + OFF_TRACK)
+            off.append(x)
+        elif role == "A":
             drawing.box("poly", left, y - 130, left + length, y + height + GATE_PAD)
             pad_y = y + height + PAD_CENTRE
             poly_contact(drawing, x, pad_y)
@@ -416,7 +429,7 @@ def pair_block(drawing, y, track):
     via2(drawing, vref_x, y - PAD_CENTRE)
     track.drop(drawing, "TAIL", tail_x, y + TAIL_TRACK)
     track.drop(drawing, "INM", vref_x, y - PAD_CENTRE)
-    return inp, drops, (left, right)
+    return inp, drops, (left, right), (min(off), y + OFF_TRACK)
 
 
 # ---------------------------------------------------------------------------
@@ -542,7 +555,7 @@ def draw(layout):
 
     # Loads, then the pair over them, both left of the riser columns
     pair_y = base + RAIL + DIFF_GAP + 2 * COLUMN_SD + nm(LOAD_L) + PAIR_TO_LOADS
-    inp, drops, (well_left, well_right) = pair_block(drawing, pair_y, channel)
+    inp, drops, (well_left, well_right), (off_x, off_y) = pair_block(drawing, pair_y, channel)
     load_top, load_right = load_block(drawing, base, drops, channel)
     assert load_top + PAIR_TO_LOADS == pair_y
     rails["VSS"].append((base + RAIL // 2, load_right))
@@ -567,6 +580,11 @@ def draw(layout):
             drawing.box("m1", right, y - RAIL // 2, spine[net] + 160, y + RAIL // 2)
             stack(drawing, spine[net], y)
             points[net].append(y)
+
+    # VDD over the pair to its dummy gates
+    drawing.box("m2", off_x - 160, off_y - 140, spine["VDD"] + 185, off_y + 140)
+    via2(drawing, spine["VDD"], off_y)
+    points["VDD"].append(off_y)
 
     # Outline
     box = drawing.cell.bbox()
