@@ -34,8 +34,9 @@ XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=12 mult=12 ad=0.29 as=0
 * keeps the source-gate voltage near that of a w=10 l=0.5 device.
 XM1    D INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2    X INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Dummy gate at each end of the pair's diffusion, on the end fingers' drain
-* D, so every pair finger sees a gate on both sides. Gates on VDD hold them off.
+* Dummy gate at each end of the pair's diffusion, sized as a pair finger and
+* sharing the end finger's drain D, so every finger has a gate on both sides.
+* Gates on VDD hold them off.
 XMdum  D VDD TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Loads in moderate inversion near weak, so D sits low enough that the pair stays in

@@ -313,6 +313,24 @@ to keep the select spacing. The offset on the schematic reads 1.76 mV a
 sigma over 30 samples at tt (1.59 mV before), and the delay at ss_cold
 0.99 us.
 
+5.11 Pair diffusion ended on INP fingers
+----------------------------------------
+
+Both end fingers of the pair's shared diffusion were INP fingers, so their
+drains held 2.56 um^2 against 1.36 um^2 for every inner finger. The
+extraction has no diffusion-end terms, so no simulation would show what such
+ends cost in offset. A dummy gate now ends the diffusion on each side. It
+shares the end finger's drain D, its outer terminal is TAIL, and its gate
+is on VDD through an m2 track over the pair, which holds it off. Every pair
+finger now extracts with 1.36 um^2 on each terminal, and the dummies stand
+in the schematic (``XMdum``) for LVS. On the schematic the offset read 1.68
+mV a sigma over 30 samples at tt, and the delay 0.94 us at tt, 1.00 us at
+ss_cold and 0.88 us at ff_hot (0.93, 0.99 and 0.86 us before), because D
+now carries the dummies' junction and overlap. With the pair moved by the
+dummies' width, V_m couples 1.72 fF to the comparator's TAIL on the full
+extraction (1.97 fF before), which the ``core_step`` bench prints with its
+5.67 fF to the mirror nets.
+
 6. Testbenches
 ==============
 
@@ -385,6 +403,22 @@ solver jump of the one-shot latch and its repeat at 125 ns (2.8). The plot
 script now reads the repeat at the shortest step, which is the run the
 bench measured, and fails when the pairs of a code sit at two trim codes.
 
+6.9 Comparator delay read through the offset
+--------------------------------------------
+
+The ``step_loop`` bench reads the comparator delay from V_m crossing V_REF,
+so each sample's offset adds its own time at the ramp, 0.4 us a millivolt
+at 2.5 mV/us. Over samples 1 to 8 on the schematic (run of 2026-12-21 at
+12:22) the delay read 0.18 to 2.96 us at ss_cold and 0.16 to 3.01 us at
+ff_hot against the 1.5 us of ``comparator_delay``, which the row judges at
+nominal devices only. The loop stayed within 0.85 to 2.26 us and the pulse
+within 0.38 to 0.59 us. Seeds 1 to 8 on the comparator before 5.11 (run at
+12:41, other chips because the dummies change the order of the draws) read
+0.46 to 2.40 us at ss_cold, and in sample 2 the open-loop comparator did
+not switch within the bench's ramp. The trim takes up the offset. A delay
+free of it would be read from the comparator's own trip level, which the
+bench does not do yet.
+
 7. Trim Array
 =============
 
@@ -416,6 +450,47 @@ With ten fixed units the code-7 charge at code 16 on the extracted core was
 near codes 12, 8 and 17, eight codes from the bottom at ss_cold. Seven fixed
 units gave 16.4, 19.1 and 14.0 nC, and the search chose codes 15, 11 and 21,
 at least 10 codes from either end.
+
+7.4 Switches and rails under the plates
+---------------------------------------
+
+The kit's rule capm.10 allows no edge of nwell, diff, tap, poly, li1 or met1
+under a MIM plate. Each unit's switch of 7.2 stood under its tab with its
+gate and source under the plate, and the substrate rail of every row ran
+across the plates, so ``layout/check_capm.py`` found 1,646 edges on the
+built core (diff 162, tap 162, poly 243, li1 486, met1 593). The sign-off's
+DRC decks do not code the rule. Each switch now stands in the column gap
+beside its own tab, with its drain towards the plate and its gate contacted
+above the channel, and the rail and the gate tracks run in the gap below
+the row. The floating node keeps the drain, via stack and tab of 7.2. An AC
+run of Magic's full extraction at tt with EN and RESET low (by hand outside
+the benches, 2026-12-21 at 12:00) gave steps of 12.60 to 14.08 fF between
+adjacent codes against 12.56 to 14.15 fF before the move, and the node at
+code 16 grew by 0.3 fF. The check finds no edge now, and the planted
+patch that puts each drain back on the right of its gate finds 1,863. With
+this move and the comparator dummies of 5.11, the ``core_step`` bench on the
+full extraction read +0.73, +17.28 and -13.00% at tt, ss_cold and ff_hot
+(+0.6, +17.0 and -13.3% before). The whole-macro ``trim`` bench at tt (run
+of 2026-12-21 at 12:08) measured 16.27 nC at code 16 against 16.25 nC
+before, and chose code 15 at -1.60% with a margin of 15 codes, where it had
+chosen code 16 at +1.58%, because 16 nC lies within 0.01 nC of the middle
+between the two codes.
+
+7.5 Antenna ratios of the trim and reset gates
+----------------------------------------------
+
+Magic's ``antennacheck`` on the built core found six gates over the kit's
+ratio of 400, all of them minimum switches of 0.063 um^2: the reset gate at
+1,131 on m3, whose RESET wire runs 41 um down the array's edge, TRIM0 at 617
+on m3 and 408 on m2, TRIM1 at 446 on m3, and two tracks with a single gate
+at 435 and 417 on m2. Any track with one gate on it lies near the limit, so
+every gate track now ends in an antenna diode (``diode_pw2nd_05v5``,
+0.45 um square) just left of its bit's bus, and the reset gate has one below
+its contact. The diodes are in the schematics of the array and the reset
+switch, and ``layout/reduce_extraction.py`` merges them as it merges the
+other units. ``layout/check_antenna.py`` reports no gate over the ratio now.
+The first drawing of the diodes failed nsdm.1 in eight places, because the
+diodes of a row stand 0.8 um apart, so each row now shares one nsdm strip.
 
 8. Phase Logic
 ==============

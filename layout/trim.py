@@ -168,9 +168,9 @@ def switch(drawing, drain_x, y, gate, drain_side="right"):
 
 
 def tie_source(drawing, source, rail_edge):
-    """li from the source contacts to the near edge of the rail."""
-    drawing.box("li", source[0] + 30, min(source[1] + 20, rail_edge - 20), source[2] - 30,
-                max(source[3] - 20, rail_edge + 20))
+    """li from the source contacts into the rail's li past its near edge."""
+    drawing.box("li", source[0] + 30, min(source[1] + 20, rail_edge - 60), source[2] - 30,
+                max(source[3] - 20, rail_edge + 60))
 
 
 def diode(drawing, x, y, implant=True):
