@@ -116,3 +116,9 @@ def test_log_of_another_cell_fails():
 
 def test_missing_gds_cannot_run(tmp_path):
     assert check_antenna.main(["--work", str(tmp_path), str(tmp_path / "none.gds")]) == 2
+
+
+def test_missing_magic_cannot_run(tmp_path, monkeypatch):
+    gds = write(tmp_path / "core.gds", [])
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert check_antenna.main(["--work", str(tmp_path / "work"), str(gds)]) == 2
