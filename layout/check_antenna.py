@@ -43,7 +43,6 @@ VIOLATION = [
     re.compile(r"Antenna rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)$"),
 ]
 MENTION = re.compile(r"violation|ratio|Gate rect|Antenna rect|^Cell:", re.IGNORECASE)
-TIMEOUT = 1800
 
 
 class CheckError(RuntimeError):
@@ -112,13 +111,9 @@ def run(gds, work):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "antenna.tcl").write_text(SCRIPT.format(gds=gds, cell=cell))
-    try:
-        result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile),
-                                 "antenna.tcl"], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"magic ran past {TIMEOUT} s on {gds.name}") from None
+    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "antenna.tcl"],
+                            cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
     log = result.stdout
     (folder / "antenna.log").write_text(log)
     if result.returncode:
