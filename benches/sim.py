@@ -359,13 +359,23 @@ def raw_name(probe):
     return f"i({probe})" if probe.startswith("@") else probe
 
 
+def pair_workers(count):
+    """Pairs of one bench run at once: all of them, or at most PAIR_JOBS."""
+    limit = os.environ.get("PAIR_JOBS", "").strip()
+    if not limit:
+        return max(1, count)
+    if not limit.isdigit() or int(limit) < 1:
+        raise SimulationError(f"PAIR_JOBS={limit} is not a positive whole number")
+    return max(1, min(count, int(limit)))
+
+
 def run_pairs(jobs):
     """Run several pairs side by side, one ngspice process and folder each.
 
     jobs maps a key to the keyword arguments of run_pair; the result maps the
     same keys to (pair, waves). The first failure is raised after all end.
     """
-    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+    with ThreadPoolExecutor(max_workers=pair_workers(len(jobs))) as pool:
         futures = {key: pool.submit(run_pair, **arguments) for key, arguments in jobs.items()}
     return {key: future.result() for key, future in futures.items()}
 

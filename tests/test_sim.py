@@ -283,3 +283,26 @@ def test_mismatch_is_read_from_the_header(tmp_path, monkeypatch):
     assert not sim.mismatch_drawn()
     monkeypatch.delenv("SIGNOFF_HEADER")
     assert not sim.mismatch_drawn()
+
+
+# ---------------------------------------------------------------------------
+# Pairs side by side
+# ---------------------------------------------------------------------------
+
+def test_every_pair_runs_at_once_without_a_limit(monkeypatch):
+    monkeypatch.delenv("PAIR_JOBS", raising=False)
+    assert sim.pair_workers(4) == 4
+    assert sim.pair_workers(0) == 1
+
+
+def test_pair_jobs_caps_the_pairs_at_once(monkeypatch):
+    monkeypatch.setenv("PAIR_JOBS", "3")
+    assert sim.pair_workers(4) == 3
+    assert sim.pair_workers(2) == 2
+
+
+def test_garbled_pair_jobs_fails(monkeypatch):
+    for value in ("0", "-2", "three", "1.5"):
+        monkeypatch.setenv("PAIR_JOBS", value)
+        with pytest.raises(sim.SimulationError, match="PAIR_JOBS"):
+            sim.pair_workers(4)
