@@ -6,12 +6,12 @@
 * Fields in double braces are filled in by benches/sim.py before the run.
 .include {{circuit}}
 
-* Gear and reltol=1e-4 keep the one-shot latch from jumping to its set
-* state within one solver step while no input sets it (seen with the
-* defaults at tt). The jump still comes about once in twenty runs, so a run
-* with a STEP that no comparator decision caused is repeated with a shorter
-* maximum step.
-.options temp={{temp}} method=gear reltol=1e-4 klu
+* Gear and reltol=5e-5 keep the one-shot latch from being set with no input
+* while the comparator nears its decision. At reltol=1e-4 Newton's iteration
+* left the latch set in about one pair run in five, with KLU and with the
+* default sparse solver alike, so KLU is kept for its speed. sim.py fails a
+* run whose STEP follows no comparator decision.
+.options temp={{temp}} method=gear reltol=5e-5 klu
 .temp {{temp}}
 .param vdd={{vdd}} vstore={{vstore}}
 

@@ -18,9 +18,7 @@ LEVELS = ["cells/monitor_core.spice", "cells/monitor.spice", "cells/stimulator.s
 MACRO = ROOT / "benches" / "include" / "stim_macro.spice"
 HD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# A pair whose one-shot fires with no comparator decision (a solver jump of
-# its latch) is run again with a shorter maximum step, at most twice.
-MAX_STEPS_NS = (250, 125, 50)
+MAX_STEP_NS = 250
 COMPOUT = "v(xdut.xstim.xmonitor.compout)"
 
 # Bench values of pair.sp, for the benches that compute with them
@@ -255,7 +253,7 @@ def stop_condition(until, vdd):
 
 
 def pair_deck(code, trim, conditions, stop_us, raw_name, circuit, until="busy", probes=(),
-              electrode_ohm=ELECTRODE_OHM, max_step_ns=MAX_STEPS_NS[0]):
+              electrode_ohm=ELECTRODE_OHM):
     """benches/pair.sp filled in for one pair."""
     if not 0 <= code <= 7 or not 0 <= trim <= 31:
         raise SimulationError(f"code {code} or trim {trim} out of range")
@@ -266,7 +264,7 @@ def pair_deck(code, trim, conditions, stop_us, raw_name, circuit, until="busy", 
         "vstore": f"{conditions.vstore:g}", "electrode_ohm": f"{electrode_ohm:g}",
         "stop_us": f"{stop_us:g}", "stop_after_us": f"{stop_us if after_us is None else after_us:g}",
         "stop_net": net, "stop_sense": sense, "stop_level": level,
-        "probes": " ".join(probes), "max_step_ns": f"{max_step_ns:g}",
+        "probes": " ".join(probes), "max_step_ns": f"{MAX_STEP_NS:g}",
     }
     for name, bit in zip(("q2", "q1", "q0"), (2, 1, 0)):
         values[name] = (code >> bit) & 1
@@ -386,32 +384,28 @@ def run_pair(code, trim, conditions, name=None, until="busy", probes=(),
     name = name or f"pair_c{code}_t{trim}"
     stop_us = stop_us or pair_stop_us(code)
     probes = list(probes) + ([COMPOUT] if COMPOUT not in probes else [])
-    for attempt, max_step_ns in enumerate(MAX_STEPS_NS):
-        run_name = name if attempt == 0 else f"{name}_step{max_step_ns:g}n"
-        waves = _run_pair_once(code, trim, conditions, run_name, until, probes,
-                               electrode_ohm, stop_us, max_step_ns)
-        lonely = measure.steps_without_decision(waves["time"], waves["v(xdut.step)"],
-                                                waves[COMPOUT], conditions.vdd)
-        if not lonely:
-            break
-        print(f"{run_name}: STEP with no comparator decision at "
-              f"{', '.join(f'{t * 1e6:.2f}' for t in lonely)} us, a solver jump of the "
-              f"one-shot latch")
-    else:
-        raise SimulationError(f"{name}: STEP with no comparator decision at every step limit "
-                              f"{MAX_STEPS_NS} ns")
+    waves = _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us)
+
+    # A STEP that follows no comparator decision is the one-shot latch
+    # jumping in one solver step. Its charge is wrong, so the run fails
+    # rather than being repeated.
+    lonely = measure.steps_without_decision(waves["time"], waves["v(xdut.step)"],
+                                            waves[COMPOUT], conditions.vdd)
+    if lonely:
+        raise SimulationError(f"{name}: STEP with no comparator decision at "
+                              f"{', '.join(f'{t * 1e6:.2f}' for t in lonely)} us, a solver "
+                              f"jump of the one-shot latch; see {name}.log")
     pair = measure.pair_from_waveforms(code, waves["time"], waves["v(e1)"], waves["v(e2)"],
                                        waves["v(xdut.en_mon)"], waves["v(xdut.step)"],
                                        conditions.vdd)
     return pair, waves
 
 
-def _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us,
-                   max_step_ns):
+def _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us):
     raw = f"{name}.raw"
     circuit = write_circuit(name)
     deck = pair_deck(code, trim, conditions, stop_us, raw, circuit, until, probes,
-                     electrode_ohm, max_step_ns)
+                     electrode_ohm)
     text = run_deck(name, deck)
     path = work_dir() / name / raw
     if not path.is_file():

@@ -2,6 +2,7 @@
 # test_sim.py -- start-up file guard of the pair runs
 # ---------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from benches import sim
@@ -306,3 +307,55 @@ def test_garbled_pair_jobs_fails(monkeypatch):
         monkeypatch.setenv("PAIR_JOBS", value)
         with pytest.raises(sim.SimulationError, match="PAIR_JOBS"):
             sim.pair_workers(4)
+
+
+# ---------------------------------------------------------------------------
+# STEP without a comparator decision
+# ---------------------------------------------------------------------------
+
+def _pair_waves(decisions_us, steps_us, vdd=1.55):
+    """One cathodic phase, EN_MON high 10-40 us, comparator and STEP pulses."""
+    time = np.linspace(0, 60e-6, 60001)
+
+    def pulses(starts_us, width_us):
+        signal = np.zeros_like(time)
+        for start in starts_us:
+            signal[(time >= start * 1e-6) & (time < (start + width_us) * 1e-6)] = vdd
+        return signal
+
+    v_e2 = np.where((time >= 10e-6) & (time < 38e-6), 3.0, 0.0)
+    return {"time": time, "v(e1)": np.zeros_like(time), "v(e2)": v_e2,
+            "v(xdut.en_mon)": pulses([10], 30), "v(xdut.step)": pulses(steps_us, 0.5),
+            sim.COMPOUT: pulses(decisions_us, 0.05)}
+
+
+def _fake_runs(monkeypatch, waves):
+    calls = []
+
+    def run_once(*arguments):
+        calls.append(arguments)
+        return waves
+
+    monkeypatch.setattr(sim, "check_logic_model", lambda: None)
+    monkeypatch.setattr(sim, "_run_pair_once", run_once)
+    return calls
+
+
+def test_steps_after_decisions_give_the_pair(monkeypatch):
+    calls = _fake_runs(monkeypatch, _pair_waves([14.9, 24.9], [15, 25]))
+    pair, _ = sim.run_pair(2, 16, CONDITIONS)
+    assert [phase.steps for phase in pair.phases] == [2]
+    assert len(calls) == 1
+
+
+def test_step_without_decision_fails_the_run_without_a_repeat(monkeypatch):
+    calls = _fake_runs(monkeypatch, _pair_waves([14.9], [15, 25]))
+    with pytest.raises(sim.SimulationError, match=r"no comparator decision at 25\.00 us"):
+        sim.run_pair(2, 16, CONDITIONS, name="jump")
+    assert len(calls) == 1
+
+
+def test_second_step_on_one_decision_fails(monkeypatch):
+    _fake_runs(monkeypatch, _pair_waves([14.9], [15, 15.8]))
+    with pytest.raises(sim.SimulationError, match="solver jump"):
+        sim.run_pair(2, 16, CONDITIONS)
