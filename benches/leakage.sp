@@ -34,6 +34,8 @@ XDRV_T0 0    0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
 XDUT vdd 0 vstore e1 e2 vref ibias t4 t3 t2 t1 t0 p1 n1 p2 n2 en_mon step stimulator
 XSTEP_LOAD step 0 0 vdd vdd step_b sky130_fd_sc_hd__buf_1
 
+.options method=gear reltol=5e-5
+
 .control
 set num_threads=1
 save i(vstore) v(vstore)

@@ -66,7 +66,7 @@ XSTEP_LOAD step 0 0 vdd vdd step_b sky130_fd_sc_hd__buf_1
 .nodeset v(xdut.g_p1)={vstore} v(xdut.sp1)=0 v(xdut.g_p2)={vstore} v(xdut.sp2)=0
 .nodeset v(xdut.g_n1)=0 v(xdut.sn1)={vstore} v(xdut.g_n2)=0 v(xdut.sn2)={vstore}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=5e-5
 
 .control
 set num_threads=1
