@@ -322,21 +322,19 @@ def draw_charge_against_code(run, out):
 def pair_raw(folder, code):
     """Raw file of the pair of the given code in a codes bench's corner folder.
 
-    A pair repeated at a shorter step limit keeps its first run's folder
-    beside the repeat's (NAME_step125n), and the bench measures the last.
+    A run from before the benches stopped repeating pairs may hold a first
+    run and its repeat (NAME_step125n), and is refused rather than guessed.
     """
     folder = Path(folder)
-    pattern = re.compile(rf"pair_c{code}_t(\d+)(?:_step(\d+)n)?$")
-    runs = []
-    for path in folder.glob(f"pair_c{code}_t*"):
-        match = pattern.match(path.name)
-        if match and (path / f"{path.name}.raw").is_file():
-            step = int(match.group(2)) if match.group(2) else None
-            runs.append((match.group(1), step, path / f"{path.name}.raw"))
-    trims = {trim for trim, _, _ in runs}
-    if len(trims) != 1:
-        raise PlotInputError(f"{folder}: code-{code} pairs at {len(trims)} trim codes, 1 expected")
-    return min(runs, key=lambda run: run[1] if run[1] is not None else float("inf"))[2]
+    pattern = re.compile(rf"pair_c{code}_t\d+$")
+    runs = [path for path in sorted(folder.glob(f"pair_c{code}_t*"))
+            if (path / f"{path.name}.raw").is_file()]
+    repeated = [path.name for path in runs if not pattern.match(path.name)]
+    if repeated:
+        raise PlotInputError(f"{folder}: repeated pair runs {repeated}")
+    if len(runs) != 1:
+        raise PlotInputError(f"{folder}: {len(runs)} code-{code} pairs, 1 expected")
+    return runs[0] / f"{runs[0].name}.raw"
 
 
 def draw_pair(run, out):

@@ -203,11 +203,18 @@ def _pair_folder(root, name):
     return folder
 
 
-def test_pair_raw_takes_the_repeat_at_the_shortest_step(tmp_path):
-    for name in ("pair_c2_t16", "pair_c2_t16_step125n", "pair_c2_t16_step50n", "pair_c1_t16"):
+def test_pair_raw_takes_the_pair_of_its_code(tmp_path):
+    for name in ("pair_c2_t16", "pair_c1_t16", "pair_c7_t16"):
         _pair_folder(tmp_path, name)
-    assert plots.pair_raw(tmp_path, 2).name == "pair_c2_t16_step50n.raw"
+    assert plots.pair_raw(tmp_path, 2).name == "pair_c2_t16.raw"
     assert plots.pair_raw(tmp_path, 1).name == "pair_c1_t16.raw"
+
+
+def test_pair_raw_with_a_repeated_run_fails(tmp_path):
+    for name in ("pair_c2_t16", "pair_c2_t16_step125n"):
+        _pair_folder(tmp_path, name)
+    with pytest.raises(plots.PlotInputError, match="repeated"):
+        plots.pair_raw(tmp_path, 2)
 
 
 def test_pair_raw_at_two_trim_codes_fails(tmp_path):
