@@ -95,9 +95,15 @@ bench: all
 	@test -n "$(B)" || { echo "make bench: set B=<bench name>" >&2; exit 1; }
 	signoff sim signoff/stimulator.toml $(B) --corner $(CORNER) -j 1 --out $(BUILD)/bench/$(B)
 
-# Code-7 pair at the typical corner, at the trim code that its search finds
+# Code-7 pair at the typical corner, at the trim code that its search finds.
+# signoff prints the bench's figures only, so the charge of both phases and
+# the CPU time are taken from the bench's own log.
+PAIR_LOG := $(BUILD)/pair/spec/trim/tt/command.log
+
 pair: all
 	signoff sim signoff/stimulator.toml trim --corner tt -j 1 --out $(BUILD)/pair
+	@grep "^held trim" $(PAIR_LOG) || { echo "make pair: no held pair in $(PAIR_LOG)" >&2; exit 1; }
+	@grep "^ngspice CPU time" $(PAIR_LOG)
 
 # Crossings of the operating ranges, outside CI; results go to the design notes
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_passives_low,ff_passives_high

@@ -170,10 +170,11 @@ def main(argv=None):
             held[code] = sim.run_pair(TRIM_CODE, code, corner, name=f"held_t{code}")[0]
             stages += 1
         pair = held[code]
-        for name, phase in zip(("cathodic", "anodic"), pair.phases):
-            print(f"held trim {code}: {name} {phase.steps} steps, {phase.charge_nc:.4f} nC "
-                  f"at {corner.temp:g} C, {corner.vstore:g} V, {corner.vdd:g} V")
         error = worst_error_pct(pair)
+        for name, phase in zip(("cathodic", "anodic"), pair.phases):
+            print(f"held trim {code}: {name} {phase.steps} steps, {phase.charge_nc:.4f} nC, "
+                  f"{100 * (phase.charge_nc - TARGET_NC) / TARGET_NC:+.3f}% against "
+                  f"{TARGET_NC:g} nC, at {corner.temp:g} C, {corner.vstore:g} V, {corner.vdd:g} V")
         margin = min(code, (1 << TRIM_BITS) - 1 - code)
 
         print(f"serial stages {stages}, codes searched {sorted(measured)}")
