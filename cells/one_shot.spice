@@ -36,11 +36,11 @@ XMqn1 Q  DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XMqn2 Q  ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMqn3 Q  QB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* About 9 fF on each latch node. Without it ngspice's KLU solver flipped the
-* latch within one time step while its set input was low, which fired STEP
-* early in about one pair run in ten. Since the comparator loads of
-* w=1 l=8 it still flips in about one run in five at 250 ns steps, and the
-* benches repeat such a run at a shorter step.
+* About 9 fF on each latch node. With less, the solver set the latch within
+* one time step while its set input was low, which fired STEP early in about
+* one pair run in ten. The pair decks also need reltol=5e-5, because at
+* reltol=1e-4 the latch was still set that way in about one run in five
+* since the comparator loads of w=1 l=8.
 XCq   Q  VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCqb  QB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 

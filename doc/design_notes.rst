@@ -93,8 +93,8 @@ gone. Every block testbench is a deck of ``signoff/stimulator.toml``, run
 by ``make bench B=NAME CORNER=C`` through ``signoff sim``, and ``make pair``
 runs the ``trim`` bench at tt.
 
-2.8 One-shot latch flipped by the KLU solver
---------------------------------------------
+2.8 One-shot latch set by the solver
+------------------------------------
 
 With the settings of 2.4 the latch still jumped in 4 of about 75 in-situ
 runs of the error model, always while the comparator was deciding, with
@@ -107,19 +107,156 @@ whole run with that check found such a STEP in 11 of about 115 pair runs,
 among them the first step of every code-1 pair at ss_cold (155.24 us). The
 same ss_cold run counted correctly with ngspice's default sparse solver
 (STEP at 155.56 us, 1.34 times the CPU) and with KLU at ``pivrel=0.1`` (1.5
-times), so the jump comes from KLU's pivoting on the latch. A 2 x 2 um MIM
-capacitor on each latch node (about 9 fF) gave the same STEP time with KLU
-at no CPU cost, at ss_cold and on the failing mismatch sample at tt, and is
-kept. A run whose check still fails is repeated with a maximum step of
-125 ns, then 50 ns, and fails after that. After the changes of 5.10 and
-10.5 the check caught such a STEP in 23 of about 110 pair runs of the first
-sign-off, against one before. In a code-4 pair at ff_hot, Q rose within
-10 ns while S, DONE and ENB were all low, and in a model run at tt the
-STEP came with V_m 9 mV short of the level of its repeat's decision. Every repeat counted correctly at 125 ns but one, which needed
-50 ns, so about a fifth of the pairs run twice. The sign-off took 19.7
-and 27.8 minutes in two clean-clone runs with the same jumps. Larger latch
+times), which was read as KLU's pivoting on the latch. Note 2.9 shows that
+the sparse solver meets the same jump. A 2 x 2 um MIM capacitor on each
+latch node (about 9 fF) gave the same STEP time with KLU at no CPU cost, at
+ss_cold and on the failing mismatch sample at tt, and is kept. A run whose
+check still failed was then repeated with a maximum step of 125 ns, then
+50 ns, until the setting of 2.9 replaced the repeat. After the changes of
+5.10 and 10.5 the check caught such a STEP in 23 of about 110 pair runs of
+the first sign-off, against one before. In a code-4 pair at ff_hot, Q rose
+within 10 ns while S, DONE and ENB were all low, and in a model run at tt
+the STEP came with V_m 9 mV short of the level of its repeat's decision.
+Every repeat counted correctly at 125 ns but one, which needed 50 ns, so
+about a fifth of the pairs ran twice. The sign-off took 19.7 and 27.8
+minutes in two clean-clone runs with the same jumps. Larger latch
 capacitors (3 x 3 um) and a first step limit of 125 ns were each tried on
 the ``codes`` and ``trim`` benches, and the jumps stayed at ff_hot.
+
+2.9 Latch set by Newton's iteration, with either solver
+-------------------------------------------------------
+
+The repeat of 2.8 was replaced by a setting under which no pair run met
+the jump. Each candidate ran on commit 940bdf3 with only its ``.options``
+line or step limit changed (the first ``trim`` run of the old setting on
+aa8b70c, which lacks only ``PAIR_JOBS``), in a run folder of its own
+(``build/try_BENCH_CORNER_SETTING``, 2026-12-21, 11:45 to 13:20 UTC), on the
+extracted core with the bridge, shifters and one-shot as schematics and the
+logic co-simulated. Three benches ran side by side, each with its pairs one
+at a time (``PAIR_JOBS=1``), so that every comparison of CPU time was made
+under the same load. The load of the machine alone moved the CPU time of
+one unchanged run by up to 70% between batches.
+
+In the code-4 pair at ff_hot, KLU and the default sparse solver met the
+same jump, a STEP at 481.67 us with V_m at 342.9 mV against the 350.4 mV of
+the other steps and the comparator output at 0 V. Both solvers took nearly
+the same time points (13,043 and 13,041) and gave the same charges to five
+digits. A rerun that saved the latch nodes showed Q rising from 0 to 1.38 V
+and QB falling to 0.11 V within one accepted step of 3.6 ns, with S, DONE
+and ENB low and INB high, so Q rose with its pull-up held off by QB. The
+set state can only be a second solution of the latch's discretised
+equations over that step, which Newton's iteration reached while the
+comparator was near its decision. The pivoting of KLU plays no part, and
+no pivot setting helped. The table below gives each setting with the
+number of first runs that met a jump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (Gear, KLU and 250 ns unless given)
+     - trim, ss_cold
+     - codes, ff_hot
+     - model, tt
+     - Other runs
+   * - reltol=1e-4 (before)
+     - 0 of 16
+     - 1 of 4
+     - 1 of 3
+     -
+   * - reltol=1e-4, sparse solver
+     - 0 of 4
+     - 1 of 4
+     -
+     -
+   * - reltol=1e-4, pivrel=0.1
+     - 0 of 4
+     - 3 of 4
+     -
+     -
+   * - reltol=1e-4, pivrel=0.01 or 1
+     -
+     -
+     -
+     - code-4 pair at ff_hot jumped
+   * - reltol=1e-4, chgtol=1e-16
+     -
+     -
+     -
+     - code-4 pair at ff_hot passed
+   * - reltol=1e-4, 100 ns
+     - 0 of 4
+     - 0 of 4
+     - 0 of 3
+     -
+   * - reltol=1e-4, 50 ns
+     -
+     - 0 of 4
+     -
+     -
+   * - reltol=5e-5 (chosen)
+     - 0 of 8
+     - 0 of 4
+     - 0 of 3
+     - codes_all at tt, 0 of 8
+
+Under the old setting 2 of the 23 first runs met a jump: the code-4 pair at
+ff_hot, whose repeat at 125 ns met another at 218.84 us, and the in-situ
+code-2 run of ``model`` at tt, at 159.08 us. The repeats at 125 ns of the
+sparse solver and of ``pivrel=0.1`` jumped as well.
+
+The CPU time of each candidate is given below against the old setting in
+the same batch, as the bench printed it, and as Newton iterations of the
+code-4 pair at ff_hot, which do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - trim at ss_cold, CPU minutes
+     - Ratio
+     - Newton iterations, code-4 pair
+   * - reltol=1e-4 (before)
+     - 5.7, 7.6 and 6.9
+     - 1
+     - 40,367
+   * - reltol=1e-4, sparse solver
+     - 6.7 (against 5.7)
+     - 1.18
+     - 40,350
+   * - reltol=1e-4, pivrel=0.1
+     - 5.7 (against 5.7)
+     - 1.00
+     -
+   * - reltol=1e-4, 100 ns
+     - 8.9 (against 7.6)
+     - 1.17
+     - 47,001
+   * - reltol=1e-4, chgtol=1e-16
+     -
+     -
+     - 78,649
+   * - reltol=5e-5 (chosen)
+     - 8.4 and 7.5 (against 7.6 and 6.9)
+     - 1.10
+     - 47,247
+
+The pair decks therefore run with Gear, ``reltol=5e-5``, KLU and a 250 ns
+step limit. The tighter tolerance shortens the steps only where the
+comparator's gain is high, where every jump came, while a step limit costs
+its steps everywhere. It was also the cheaper of the two settings without
+a jump, and the repeats at 125 ns showed that a step limit near 100 ns has
+little margin. On ``codes`` at ff_hot the 50 ns limit took 10.4 CPU
+minutes against 8.1 for ``reltol=5e-5`` in the same batch. No figure of the three
+benches moved by more than 0.0002 nC or one count of its last digit (trim
+code 11 and error -2.241% at ss_cold, balance 0.0272 nC at ff_hot, model
+agreement 0.426% at tt). A STEP with no comparator decision now fails its
+run and bench with the time of the STEP, and no run is repeated.
+
+``power_loss``, ``power_up`` and ``leakage`` simulate the analog top without
+the logic and count no STEP. They take ``reltol=5e-5`` with Gear as well,
+but keep the sparse solver, because KLU moved the VDD-late storage peak of
+``power_up`` at tt from 60.9 to 115 nA while ``reltol=5e-5`` alone moved
+it to 61.1 nA.
 
 3. H-Bridge
 ===========
@@ -382,8 +519,10 @@ peak is met when VDD returns. That case has no row yet.
 The first plots of the sign-off with the new comparator loads stopped,
 because the code-2 pair at tt held two raw files, the run that met a
 solver jump of the one-shot latch and its repeat at 125 ns (2.8). The plot
-script now reads the repeat at the shortest step, which is the run the
-bench measured, and fails when the pairs of a code sit at two trim codes.
+script then read the repeat at the shortest step, which was the run the
+bench measured. Since no run is repeated (2.9), it reads the one run of
+each code and fails on a folder that still holds a repeat, or when the
+pairs of a code sit at two trim codes.
 
 7. Trim Array
 =============

@@ -178,9 +178,10 @@ section 2 took 27.8 minutes on 8 cores (191 CPU minutes), and the one of
 07:02 the same morning, which ran the same simulations, 19.7 minutes (136
 CPU minutes), so the machine's speed alone moved it by 40%. Before the
 controller's inputs bypassed their kit buffers it took 34.7 to 38.9 minutes
-(`doc/design_notes.rst`, section 10.5). About a fifth of the pair runs are
-repeated at a shorter step after a solver jump of the one-shot latch
-(section 2.8 of the same notes).
+(`doc/design_notes.rst`, section 10.5). In those runs about a fifth of the
+pair runs were repeated at a shorter step after a solver jump of the
+one-shot latch. The pair decks now run at a tolerance under which no run
+met the jump, and no run is repeated (section 2.9 of the same notes).
 
 ## 4. Quick Start
 
@@ -188,8 +189,9 @@ On a fresh machine with the tools of section 5, run `make` before any
 `signoff sim`: it builds the logic model, the ngspice start-up file, the
 core's GDS and its reduced extraction. Two commands are then enough. The
 first runs the trim search at the typical corner and prints the code-7
-charge of both phases at that code and its error against 16 nC. The second
-runs the unit tests and the whole sign-off.
+charge of both phases at that code, its error against 16 nC and the CPU
+time of its ngspice runs. The second runs the unit tests and the whole
+sign-off.
 
 ```
 make pair
@@ -246,8 +248,9 @@ buffer switching at every clock edge took more than half the CPU of a pair
 (`doc/design_notes.rst`, section 10.5). Because d_cosim does not survive
 an ngspice reset, each pair is one ngspice run, and the benches that need
 several pairs are commands that run their pairs side by side, one process
-and one folder a pair. Every pair checks that each STEP follows a comparator
-decision, and a run that fails that check is repeated with a shorter step.
+and one folder a pair (`PAIR_JOBS=N` runs at most N at once). Every pair
+checks that each STEP follows a comparator decision, and a run that fails
+that check fails its bench.
 The trim bench reaches the binary search's code in two or three serial
 stages: the code-16 charge, then the two codes around the predicted target
 beside the held pair at the predicted code.
