@@ -137,13 +137,15 @@ def main(argv=None):
         # phase has ended, beside the held pair at the corner for the code
         # that the mid-code charge predicts; a wrong prediction costs one
         # more stage. Where the corner's conditions are the production ones
-        # (tt), the held pair's cathodic phase is the search run of its code.
+        # (tt), the held pair's cathodic phase is the search run of its code,
+        # and the mid-code run is a whole pair too, because the search at tt
+        # often ends there and would otherwise need a third stage.
         search_is_held = corner == PRODUCTION
 
         def charges_at(codes):
             jobs = {}
             for code in codes:
-                held_here = likely.get("code") == code
+                held_here = likely.get("code") == code or (search_is_held and code == MID_CODE)
                 if held_here:
                     jobs["held", code] = dict(code=TRIM_CODE, trim=code, conditions=corner,
                                               name=f"held_t{code}")
