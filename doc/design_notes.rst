@@ -130,7 +130,7 @@ The repeat of 2.8 was replaced by a setting under which no pair run met
 the jump. Each candidate ran on commit 940bdf3 with only its ``.options``
 line or step limit changed (the first ``trim`` run of the old setting on
 aa8b70c, which lacks only ``PAIR_JOBS``), in a run folder of its own
-(``build/try_BENCH_CORNER_SETTING``, 2026-12-21, 11:45 to 13:20 UTC), on the
+(``build/try_BENCH_CORNER_SETTING``, 2026-12-21, 11:45 to 13:35 UTC), on the
 extracted core with the bridge, shifters and one-shot as schematics and the
 logic co-simulated. Three benches ran side by side, each with its pairs one
 at a time (``PAIR_JOBS=1``), so that every comparison of CPU time was made
@@ -197,12 +197,17 @@ number of first runs that met a jump.
      - 0 of 8
      - 0 of 4
      - 0 of 3
-     - codes_all at tt, 0 of 8
+     - 0 of 34 (below)
 
-Under the old setting 2 of the 23 first runs met a jump: the code-4 pair at
-ff_hot, whose repeat at 125 ns met another at 218.84 us, and the in-situ
-code-2 run of ``model`` at tt, at 159.08 us. The repeats at 125 ns of the
-sparse solver and of ``pivrel=0.1`` jumped as well.
+The other runs at ``reltol=5e-5`` were ``codes_all`` at tt (8 runs),
+``codes`` at tt and ss_cold (8), ``trim`` at tt in two ``make pair`` runs
+on clean clones (5), ``model`` at ss_cold (5) and ``model_mc`` over
+samples 1 to 4 at tt (8), the last four on the committed decks of commits
+f7132a6 and 6995b23. Under the old setting 2 of the 23 first runs met a
+jump: the code-4 pair at ff_hot, whose repeat at 125 ns met another at
+218.84 us, and the in-situ code-2 run of ``model`` at tt, at 159.08 us.
+The repeats at 125 ns of the sparse solver and of ``pivrel=0.1`` jumped as
+well.
 
 The CPU time of each candidate is given below against the old setting in
 the same batch, as the bench printed it, and as Newton iterations of the
@@ -684,6 +689,47 @@ trapezoidal integration at ``reltol=1e-3`` a code-1 pair at ss_cold ran
 for over nine minutes before it was stopped. The ``codes`` bench at
 ss_cold then took 5.8 CPU minutes alone and gave a balance of 0.0104 nC
 against 0.0105 nC in the last sign-off.
+
+10.6 Tolerance of 2.9 in the sign-off time
+------------------------------------------
+
+The tolerance of 2.9 costs 1.10 to 1.17 times the CPU time of a first run,
+and ends the repeats. This is an estimate, because no whole sign-off was
+run with it. In the README's table of CPU per bench (the run of 07:02 on
+commit d43a2a9, 136 CPU minutes), the benches built on pair runs took 113.7
+minutes, repeats included. About a fifth of those runs were repeated,
+nearly all at 125 ns, which cost 1.24 times the first run in the code-4
+pair at ff_hot, so the first runs took about 91 minutes. At the new
+tolerance they take 100 to 107 minutes, 7 to 14 fewer than before. The
+same simulations took 191 CPU minutes on a slower machine, where the
+saving scales to 10 to 19 minutes. The following table gives the whole
+run in CPU minutes, also with the 40 wake-up pairs that the rows over
+mismatch add, taken at 20 to 30 CPU minutes at the old tolerance and
+scaled by the same 1.4 on the slower machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the README
+     - Before
+     - At the tolerance of 2.9
+     - With 40 wake-up pairs
+   * - 19.7 minutes on 8 cores
+     - 136
+     - 122 to 129
+     - 145 to 164
+   * - 27.8 minutes on 8 cores
+     - 191
+     - 172 to 181
+     - 203 to 230
+
+Every case stays under the 240 CPU minutes of 30 minutes on 8 cores. At
+tt, where the search runs are held pairs, the mid-code run is now a whole
+pair, so a search that ends on mid-code needs two serial stages instead of
+three. ``make pair`` on a clean clone of commit 6995b23 took 5 min 57 s
+(5.5 CPU minutes in two runs) against 8 min 20 s (7.8 CPU minutes in three
+runs) on commit f7132a6, with the same code 16 and error (+1.578% and
++1.555% in the two phases).
 
 11. Corner Crossings
 ====================
