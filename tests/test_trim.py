@@ -111,3 +111,52 @@ def test_predicted_nearest_rounds_and_stays_in_range():
     assert trim.predicted_code(charge) == 18
     assert trim.predicted_nearest(1.0) == 31
     assert trim.predicted_nearest(1000.0) == 0
+
+
+# ---------------------------------------------------------------------------
+# Stages of the bench at the production corner
+# ---------------------------------------------------------------------------
+
+def _fake_pairs(monkeypatch, charge_of_trim):
+    stages = []
+
+    def run_pairs(jobs):
+        stages.append(sorted(jobs))
+        results = {}
+        for key, job in jobs.items():
+            charge = charge_of_trim(job["trim"])
+            phases = [Phase(0.0, 1.0, 7, charge, True)]
+            if job.get("until", "busy") == "busy":
+                phases.append(Phase(2.0, 3.0, 7, charge, False))
+            results[key] = (Pair(7, phases), None)
+        return results
+
+    def run_pair(*arguments, **keywords):
+        raise AssertionError("a third serial stage was run")
+
+    monkeypatch.setattr(trim.sim, "corner_conditions", lambda: trim.PRODUCTION)
+    monkeypatch.setattr(trim.sim, "mismatch_drawn", lambda: False)
+    monkeypatch.setattr(trim.sim, "run_pairs", run_pairs)
+    monkeypatch.setattr(trim.sim, "run_pair", run_pair)
+    return stages
+
+
+def test_search_ending_on_mid_code_at_tt_takes_two_stages(monkeypatch, capsys):
+    # 16 gives 16.25 nC and 15 gives 15.73 nC, so 16 is nearer and was the
+    # mid-code run itself
+    stages = _fake_pairs(monkeypatch, lambda code: 16.2525 + 0.5234 * (code - 16))
+    assert trim.main([]) == 0
+    assert stages == [[("held", 16)], [("held", 15)]]
+    output = capsys.readouterr().out
+    assert "trim_code = 16" in output
+    assert "serial stages 2" in output
+
+
+def test_mid_code_at_ss_cold_is_a_search_run(monkeypatch, capsys):
+    charges = {16: 18.8438, 11: 15.6781, 12: 16.3260}
+    stages = _fake_pairs(monkeypatch, charges.__getitem__)
+    monkeypatch.setattr(trim.sim, "corner_conditions",
+                        lambda: trim.sim.Conditions(vdd=1.45, vstore=3.5, temp=0.0))
+    assert trim.main([]) == 0
+    assert stages == [[("search", 16)], [("held", 11), ("search", 11), ("search", 12)]]
+    assert "trim_code = 11" in capsys.readouterr().out
