@@ -137,13 +137,15 @@ def main(argv=None):
         # phase has ended, beside the held pair at the corner for the code
         # that the mid-code charge predicts; a wrong prediction costs one
         # more stage. Where the corner's conditions are the production ones
-        # (tt), the held pair's cathodic phase is the search run of its code.
+        # (tt), the held pair's cathodic phase is the search run of its code,
+        # and the mid-code run is a whole pair too, because the search at tt
+        # often ends there and would otherwise need a third stage.
         search_is_held = corner == PRODUCTION
 
         def charges_at(codes):
             jobs = {}
             for code in codes:
-                held_here = likely.get("code") == code
+                held_here = likely.get("code") == code or (search_is_held and code == MID_CODE)
                 if held_here:
                     jobs["held", code] = dict(code=TRIM_CODE, trim=code, conditions=corner,
                                               name=f"held_t{code}")
@@ -170,10 +172,11 @@ def main(argv=None):
             held[code] = sim.run_pair(TRIM_CODE, code, corner, name=f"held_t{code}")[0]
             stages += 1
         pair = held[code]
-        for name, phase in zip(("cathodic", "anodic"), pair.phases):
-            print(f"held trim {code}: {name} {phase.steps} steps, {phase.charge_nc:.4f} nC "
-                  f"at {corner.temp:g} C, {corner.vstore:g} V, {corner.vdd:g} V")
         error = worst_error_pct(pair)
+        for name, phase in zip(("cathodic", "anodic"), pair.phases):
+            print(f"held trim {code}: {name} {phase.steps} steps, {phase.charge_nc:.4f} nC, "
+                  f"{100 * (phase.charge_nc - TARGET_NC) / TARGET_NC:+.3f}% against "
+                  f"{TARGET_NC:g} nC, at {corner.temp:g} C, {corner.vstore:g} V, {corner.vdd:g} V")
         margin = min(code, (1 << TRIM_BITS) - 1 - code)
 
         print(f"serial stages {stages}, codes searched {sorted(measured)}")
