@@ -23,18 +23,23 @@ XN1   DRAIN  TAIL VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5
 * slows in proportion. Two units leave 2.9 % of spread, three leave 2.5 %.
 * Neighbouring fingers share their source and drain diffusion, hence the
 * junction areas of half a 0.41 um contact strip.
-XP2   DRAIN  GATE SOURCE VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=387 mult=387
+XP2   DRAIN  GATE VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=387 mult=387
 + ad=0.41 as=0.41 pd=2.41 ps=2.41
-XOUT  OUT    PARK SOURCE VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=3 mult=3
+XOUT  OUT    PARK VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=3 mult=3
 + ad=0.41 as=0.41 pd=2.41 ps=2.41
 
-* Stage-2 supply switch
-* shared by the array and the output units, so its drop leaves the ratio alone
-XSS   SOURCE ACTB VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Output island ends
+* One dummy finger on PARK at each end of the output diffusion, so the
+* three outputs see the same neighbours as the array's fingers. Each has one
+* net on both sides and carries no current.
+XDM1  VDD    PARK VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.41 as=0.41 pd=2.41 ps=2.41
+XDM2  OUT    PARK OUT    VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.41 as=0.41 pd=2.41 ps=2.41
 
 * Diode switch
-XSDP  DRAIN  ACTB GATE   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSDN  DRAIN  ACT  GATE   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Open while the boost amplifier drives the gate. The low-threshold NMOS
+* conducts with the gate near 0.63 V at ss_cold, where the PMOS does not.
+XSDP  DRAIN  BOOST  GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN  DRAIN  BOOSTB GATE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Output gate
 * Parked at VDD while idle. The series pull-up opens on ACT before the
@@ -45,57 +50,94 @@ XUP1  MID    ACT  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XUP2  PARK   ACTD MID    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
-* Gate hold
+* Start state
 * ---------------------------------------------------------------------------
 
-* Replica
-* One stage-2 unit at about 2.2 nA holds the gate about 60 mV below its
-* value at 35 uA, which offsets the upward kick the gate takes when the
-* array drain, idle near VDD, joins it.
-XPR   HOLD   HOLD VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSHP  HOLD   ACT  GATE   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSHN  HOLD   ACTB GATE   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Keep current
+* While idle the diode-connected array itself carries about 31 nA, so both
+* phases wake from the array's own gate voltage at that current. It
+* restores the gate within the 66 us of HOLD and interphase after a phase at
+* any tail current, and no replica mismatch enters the start state. During
+* the boost the same current times the boost on NA, and for the rest of the
+* phase it goes to a PMOS diode at about the drain's level. The sink so
+* never leaves saturation and does not kick IBIAS when it is steered.
+XHK   KS     IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHS   DRAIN  ACTB  KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHU   NA     BOOST KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHV   KV     ACT   KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHW   KD     BOOSTB KV   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHD   KD     KD    VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Replica sink
-* 25 bias units in series
-XR1   HOLD IBIAS S1   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR2   S1   IBIAS S2   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR3   S2   IBIAS S3   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR4   S3   IBIAS S4   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR5   S4   IBIAS S5   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR6   S5   IBIAS S6   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR7   S6   IBIAS S7   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR8   S7   IBIAS S8   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR9   S8   IBIAS S9   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR10  S9   IBIAS S10  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR11  S10  IBIAS S11  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR12  S11  IBIAS S12  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR13  S12  IBIAS S13  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR14  S13  IBIAS S14  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR15  S14  IBIAS S15  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR16  S15  IBIAS S16  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR17  S16  IBIAS S17  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR18  S17  IBIAS S18  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR19  S18  IBIAS S19  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR20  S19  IBIAS S20  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR21  S20  IBIAS S21  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR22  S21  IBIAS S22  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR23  S22  IBIAS S23  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR24  S23  IBIAS S24  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR25  S24  IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---------------------------------------------------------------------------
+* Boost
+* ---------------------------------------------------------------------------
 
-* Interphase compensation
-* KICK is held at VSS while active and joins the gate when the chain goes
-* idle. The charge it takes pulls the gate down by about as much as the
-* array drain and source push it up at the next wake, which the weak
-* replica cannot restore within a 53 us interphase. Sides of 10.5 um
-* balance the wake after the interphase against the wake after the HOLD
-* cycles on the drawn array.
-XCK   KICK   VSS  sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 m=3 mult=3
-XKGP  KICK   ACTD GATE   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKGN  KICK   ACTB GATE   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKR1  KICK   ACT  KMID   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKR2  KMID   ACTD VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Amplifier
+* Unity-gain follower from DRAIN to GATE for the first 3 us of a phase, so
+* the 11 pF gate follows the drain node instead of integrating the error
+* current of the array. Low-threshold input pair for a common mode of
+* 0.63 V at 1.45 V. The tail takes 15 to 25 uA for those 3 us only.
+XBA1  AX     AIN   AT    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=10 mult=10
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA2  AOUT   AOUT  AT    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=10 mult=10
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBL1  AX     AX    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBL2  AOUT   AX    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT   AT     VSS   ATS   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* standard threshold, so the tail leaks nothing while idle at ff_hot
+XBS   ATS    BOOSTB VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Amplifier switches
+* Open at the end of the boost before the diode switch closes, so the
+* charge the amplifier releases as it turns off stays off both nodes.
+XISP  AIN    AD    DRAIN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISN  AIN    ADB   DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOSP  AOUT   AD    GATE  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOSN  AOUT   ADB   GATE  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Compensation
+* 3 pF on DRAIN damps the boosted loop, whose other pole is the gate
+* driven by the amplifier. It is switched off DRAIN before the diode switch
+* closes, so the amplifier offset it holds does not reach the gate.
+XCD   DCAP   VSS  sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 m=2 mult=2
+XCSP  DCAP   AD    DRAIN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCSN  DCAP   ADB   DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Timer
+* NA falls from VDD on the keep current after ACT rises, so AD follows ACT by
+* about 80 fF x 0.9 V / 31 nA, 2.3 us, 45 fF of it the wiring of NA.
+* A copy of the stage-1 current made the window 3.7 us at ss_cold, and the
+* late handover then disturbed the comparator bias within its wake-up.
+XTP   NA     ACT   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTC   VSS    NA    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Latch NA low once AD rises, because a floating NA crept back over the
+* threshold on leakage at ff_hot and fired a second boost 14 us later
+XTL1  NA     AD    NL    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTL2  NL     ACT   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTIP  ADX    NA    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTIN  ADX    NA    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAIP  ADB    ADX   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAIN  ADB    ADX   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAAP  AD     ADB   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAAN  AD     ADB   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Diode switch delay
+* ADD follows AD by two slow inverters, so the amplifier switches are open
+* before the diode switch closes.
+XDEP  ADE    AD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDEN  ADE    AD    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDIP  ADD    ADE   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDIN  ADD    ADE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Boost window, ACT high and ADD low
+XNP1  BNOR   ACTB  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNP2  BOOST  ADD   BNOR  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNN1  BOOST  ACTB  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNN2  BOOST  ADD   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBIP  BOOSTB BOOST VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBIN  BOOSTB BOOST VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Tail current detector

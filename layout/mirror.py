@@ -16,9 +16,7 @@ STAGE1_OUTPUTS = 1              # XN1
 DETECT_UNITS   = 1              # XDET
 ARRAY_UNITS    = 387            # XP2
 OUTPUT_UNITS   = 3              # XOUT
-REPLICA_UNITS  = 1              # XPR
-SINK_UNITS     = 25             # XR1 to XR25
-KICK_UNITS     = 3              # XCK
+CAP_PLATES     = 2              # XCD
 
 # ---------------------------------------------------------------------------
 # Array geometry, nm
@@ -48,69 +46,139 @@ RAIL_OVERHANG  = 300
 STAGE_GAP      = 3000
 
 # Stage-2 tracks above the diffusion
-SOURCE_TRACK   = 400
 OUT_TRACK      = 1000
 DRAIN_TRACK    = 1600
 TRACK          = 280
 
+# Output island, one dummy finger on the output gate at each end. The
+# contacts run VDD, VDD, OUT, VDD, OUT, OUT, so both dummies have one net on
+# either side and carry no current.
+OUTPUT_CONTACTS = ["VDD", "VDD", "OUT", "VDD", "OUT", "OUT"]
+
 # ---------------------------------------------------------------------------
-# Control devices, name, width, length, drain, gate, source
+# Control devices: name, width, length, drain, gate, source, fingers, low Vt
 # ---------------------------------------------------------------------------
 
 PMOS = [
-    ("XSS",  1,    0.5,  "SOURCE", "ACTB",   "VDD"),
-    ("XSDP", 0.42, 0.15, "DRAIN",  "ACTB",   "GATE"),
-    ("XSPP", 0.42, 0.15, "PARK",   "ACTB",   "GATE"),
-    ("XUP1", 0.42, 0.15, "MID",    "ACT",    "VDD"),
-    ("XUP2", 0.42, 0.15, "PARK",   "ACTD",   "MID"),
-    ("XSHP", 0.42, 0.15, "HOLD",   "ACT",    "GATE"),
-    ("XKGP", 0.42, 0.15, "KICK",   "ACTD",   "GATE"),
-    ("XPU",  1,    2,    "DETECT", "PBIAS",  "VDD"),
-    ("XPB",  1,    2,    "PBIAS",  "PBIAS",  "VDD"),
-    ("XIP",  0.42, 0.15, "ENB",    "EN",     "VDD"),
-    ("XAP1", 0.84, 0.15, "ANOR",   "ENB",    "VDD"),
-    ("XAP2", 0.84, 0.15, "ACT",    "DETECT", "ANOR"),
-    ("XKP",  0.42, 0.15, "ACTB",   "ACT",    "VDD"),
-    ("XDP",  0.42, 0.15, "ACTD",   "ACTB",   "VDD"),
+    ("XSDP",  2,    0.15, "DRAIN",  "BOOST",  "GATE",  1, False),
+    ("XSPP",  0.42, 0.15, "PARK",   "ACTB",   "GATE",  1, False),
+    ("XUP1",  0.42, 0.15, "MID",    "ACT",    "VDD",   1, False),
+    ("XUP2",  0.42, 0.15, "PARK",   "ACTD",   "MID",   1, False),
+    ("XISP",  1,    0.15, "AIN",    "AD",     "DRAIN", 1, False),
+    ("XOSP",  2,    0.15, "AOUT",   "AD",     "GATE",  1, False),
+    ("XCSP",  2,    0.15, "DCAP",   "AD",     "DRAIN", 1, False),
+    ("XBS",   2,    0.15, "ATS",    "BOOSTB", "VDD",   1, False),
+    ("XBT",   2,    0.5,  "AT",     "VSS",    "ATS",   1, True),
+    ("XBA1",  4,    1,    "AX",     "AIN",    "AT",   10, True),
+    ("XBA2",  4,    1,    "AOUT",   "AOUT",   "AT",   10, True),
+    ("XHD",   2,    5,    "KD",     "KD",     "VDD",   1, False),
+    ("XTP",   0.42, 0.15, "NA",     "ACT",    "VDD",   1, False),
+    ("XTIP",  0.42, 1,    "ADX",    "NA",     "VDD",   1, False),
+    ("XAIP",  0.42, 0.15, "ADB",    "ADX",    "VDD",   1, False),
+    ("XAAP",  0.84, 0.15, "AD",     "ADB",    "VDD",   1, False),
+    ("XDEP",  0.42, 0.5,  "ADE",    "AD",     "VDD",   1, False),
+    ("XDIP",  0.42, 0.5,  "ADD",    "ADE",    "VDD",   1, False),
+    ("XNP1",  0.84, 0.15, "BNOR",   "ACTB",   "VDD",   1, False),
+    ("XNP2",  0.84, 0.15, "BOOST",  "ADD",    "BNOR",  1, False),
+    ("XBIP",  0.42, 0.15, "BOOSTB", "BOOST",  "VDD",   1, False),
+    ("XPU",   1,    2,    "DETECT", "PBIAS",  "VDD",   1, False),
+    ("XPB",   1,    2,    "PBIAS",  "PBIAS",  "VDD",   1, False),
+    ("XIP",   0.42, 0.15, "ENB",    "EN",     "VDD",   1, False),
+    ("XAP1",  0.84, 0.15, "ANOR",   "ENB",    "VDD",   1, False),
+    ("XAP2",  0.84, 0.15, "ACT",    "DETECT", "ANOR",  1, False),
+    ("XKP",   0.42, 0.15, "ACTB",   "ACT",    "VDD",   1, False),
+    ("XDP",   0.42, 0.15, "ACTD",   "ACTB",   "VDD",   1, False),
 ]
 
 NMOS = [
-    ("XSDN", 0.42, 0.15, "DRAIN",  "ACT",    "GATE"),
-    ("XSPN", 0.42, 0.15, "PARK",   "ACT",    "GATE"),
-    ("XSHN", 0.42, 0.15, "HOLD",   "ACTB",   "GATE"),
-    ("XKGN", 0.42, 0.15, "KICK",   "ACTB",   "GATE"),
-    ("XKR1", 0.42, 0.15, "KICK",   "ACT",    "KMID"),
-    ("XKR2", 0.42, 0.15, "KMID",   "ACTD",   "VSS"),
-    ("XBN",  1,    4,    "PBIAS",  "IBIAS",  "BSRC"),
-    ("XBE",  1,    0.15, "BSRC",   "EN",     "VSS"),
-    ("XIN",  0.42, 0.15, "ENB",    "EN",     "VSS"),
-    ("XAN1", 0.42, 0.15, "ACT",    "ENB",    "VSS"),
-    ("XAN2", 0.42, 0.15, "ACT",    "DETECT", "VSS"),
-    ("XKN",  0.42, 0.15, "ACTB",   "ACT",    "VSS"),
-    ("XDN",  0.42, 0.15, "ACTD",   "ACTB",   "VSS"),
+    ("XHK",   1,    8,    "KS",     "IBIAS",  "VSS",   1, False),
+    ("XBN",   1,    4,    "PBIAS",  "IBIAS",  "BSRC",  1, False),
+    ("XBE",   1,    0.15, "BSRC",   "EN",     "VSS",   1, False),
+    ("XSDN",  2,    0.15, "DRAIN",  "BOOSTB", "GATE",  1, True),
+    ("XISN",  1,    0.15, "AIN",    "ADB",    "DRAIN", 1, True),
+    ("XOSN",  2,    0.15, "AOUT",   "ADB",    "GATE",  1, True),
+    ("XCSN",  2,    0.15, "DCAP",   "ADB",    "DRAIN", 1, True),
+    ("XSPN",  0.42, 0.15, "PARK",   "ACT",    "GATE",  1, False),
+    ("XHS",   0.42, 0.15, "DRAIN",  "ACTB",   "KS",    1, False),
+    ("XHV",   0.42, 0.15, "KV",     "ACT",    "KS",    1, False),
+    ("XHW",   0.42, 0.15, "KD",     "BOOSTB", "KV",    1, False),
+    ("XBL1",  2,    2,    "AX",     "AX",     "VSS",   4, False),
+    ("XBL2",  2,    2,    "AOUT",   "AX",     "VSS",   4, False),
+    ("XAIN",  0.42, 0.15, "ADB",    "ADX",    "VSS",   1, False),
+    ("XAAN",  0.42, 0.15, "AD",     "ADB",    "VSS",   1, False),
+    ("XDEN",  0.42, 0.5,  "ADE",    "AD",     "VSS",   1, False),
+    ("XDIN",  0.42, 0.5,  "ADD",    "ADE",    "VSS",   1, False),
+    ("XNN1",  0.42, 0.15, "BOOST",  "ACTB",   "VSS",   1, False),
+    ("XNN2",  0.42, 0.15, "BOOST",  "ADD",    "VSS",   1, False),
+    ("XBIN",  0.42, 0.15, "BOOSTB", "BOOST",  "VSS",   1, False),
+    ("XIN",   0.42, 0.15, "ENB",    "EN",     "VSS",   1, False),
+    ("XAN1",  0.42, 0.15, "ACT",    "ENB",    "VSS",   1, False),
+    ("XAN2",  0.42, 0.15, "ACT",    "DETECT", "VSS",   1, False),
+    ("XKN",   0.42, 0.15, "ACTB",   "ACT",    "VSS",   1, False),
+    ("XDN",   0.42, 0.15, "ACTD",   "ACTB",   "VSS",   1, False),
+    ("XHU",   0.42, 0.15, "NA",     "BOOST",  "KS",    1, False),
+    ("XTC",   2,    2,    "VSS",    "NA",     "VSS",   1, False),
+    ("XTL1",  0.42, 0.15, "NA",     "AD",     "NL",    1, False),
+    ("XTL2",  0.42, 0.15, "NL",     "ACT",    "VSS",   1, False),
+    ("XTIN",  0.42, 1,    "ADX",    "NA",     "VSS",   1, False),
 ]
 
-SINK_W         = 1
-SINK_L         = 4
-KICK_SIDE      = 10.5           # um
-KICK_GAP       = 2000
+CAP_SIDE       = 27.4           # um, XCD
+SPACER         = ""             # empty channel track
+CAP_GAP        = 2000
 
 DEVICE_GAP     = 600
 TRACK_PITCH    = 600
 CHANNEL_GAP    = 700
+LVTN           = (125, 44)
+LVTN_ENCLOSE   = 200
 
 # ---------------------------------------------------------------------------
 # Spines left of the arrays, innermost first
 # ---------------------------------------------------------------------------
 
-SPINES = ["GATE", "DRAIN", "SOURCE", "TAIL", "DETECT", "PARK", "HOLD", "KICK", "ACT",
-          "ACTB", "ACTD", "ENB", "PBIAS", "EN", "IBIAS", "VDD", "VSS"]
+ARRAY_NETS     = ["GATE", "DRAIN", "TAIL", "DETECT", "PARK", "OUT"]
+PORTS          = ["TAIL", "EN", "IBIAS", "VDD", "VSS"]
 SPINE_FIRST    = -2500
 SPINE_PITCH    = 800
-PORTS          = ["TAIL", "EN", "IBIAS", "VDD", "VSS"]
 PORT_WIDTH     = 400
 OUT_WIDTH      = 400
 MARGIN         = 2000
+VM_CLEAR       = 1500           # V_m route beside the stage-2 array
+
+
+# Order of the control spines. NA, the timer's slow ramp, sits between TAIL
+# and DETECT, which hold still through the boost, and far from IBIAS. Beside
+# ADX, the inverter it drives, 27 fF of spine coupling held its ramp at the
+# threshold for a microsecond.
+CONTROL_SPINES = ["BOOST", "BOOSTB", "ACT", "ACTB", "ACTD", "AIN", "AD", "AOUT", "DCAP", "AX",
+                  "ADB", "ADE", "ADD", "ADX", "ENB", "KD", "PBIAS"]
+
+
+def spine_nets():
+    """Array nets innermost, control nets that reach more than one channel,
+    then the ports outermost."""
+    channels = [
+        {device[3] for device in NMOS} | {device[5] for device in NMOS} | {"PARK", "DCAP"},
+        {device[4] for device in NMOS},
+        {device[3] for device in PMOS} | {device[5] for device in PMOS},
+        {device[4] for device in PMOS},
+    ]
+    shared = {net for device in PMOS + NMOS for net in device[3:6]
+              if sum(net in channel for channel in channels) > 1}
+    assert shared - set(PORTS) - set(ARRAY_NETS) == set(CONTROL_SPINES) | {"NA"}
+    return ["GATE", "DRAIN", "TAIL", "NA", "DETECT", "PARK"] + CONTROL_SPINES + \
+        ["EN", "IBIAS", "VDD", "VSS"]
+
+
+def quiet(nets, net):
+    """net first, an empty track after it, then the others."""
+    if net not in nets:
+        return nets
+    return [net, SPACER] + [other for other in nets if other != net]
+
+
+SPINES = spine_nets()
 
 
 # ---------------------------------------------------------------------------
@@ -174,6 +242,8 @@ class Channel:
 
     def finish(self, drawing, spine, points):
         for net, reach in self.reach.items():
+            if not reach:
+                continue
             if net in spine:
                 reach = reach + [spine[net]]
                 via2(drawing, spine[net], self.track[net])
@@ -182,10 +252,10 @@ class Channel:
                         self.track[net] + 140)
 
 
-def ordered(nets):
+def ordered(nets, supplies=("VDD", "VSS")):
     seen = []
     for net in nets:
-        if net not in seen and net not in ("VDD", "VSS"):
+        if net not in seen and net not in supplies:
             seen.append(net)
     return seen
 
@@ -226,15 +296,19 @@ def stage1_cells():
 
 
 def stage2_rows():
-    """Islands of each row, bottom to top, with the dummy ring around them."""
-    active = ARRAY_UNITS + OUTPUT_UNITS + REPLICA_UNITS
-    rows, columns = grid(active, STAGE2_COLUMNS)
-    assert rows * columns == active and OUTPUT_UNITS % 2 == 1 and REPLICA_UNITS == 1
-    near = (columns - OUTPUT_UNITS - REPLICA_UNITS + 1) // 2
-    far = columns - OUTPUT_UNITS - REPLICA_UNITS - near
+    """Islands of each row, bottom to top, with the dummy ring around them.
+
+    The output island takes the place of three array units in the centre
+    row and adds its two dummy fingers, so that row is two fingers longer.
+    """
+    rows, columns = grid(ARRAY_UNITS + OUTPUT_UNITS, STAGE2_COLUMNS)
+    assert rows * columns == ARRAY_UNITS + OUTPUT_UNITS + 1 and OUTPUT_UNITS == 3
+    centre_units = columns - OUTPUT_UNITS - 1
+    near = (centre_units + 1) // 2
+    far = centre_units - near
     plain = [("dummy", 1), ("array", columns), ("dummy", 1)]
-    centre = [("dummy", 1), ("array", near), ("output", OUTPUT_UNITS), ("replica", 1),
-              ("array", far), ("dummy", 1)]
+    centre = [("dummy", 1), ("array", near), ("output", OUTPUT_UNITS + 2), ("array", far),
+              ("dummy", 1)]
     spare = [("dummy", 1), ("spare", columns), ("dummy", 1)]
     plans = [spare] + [centre if row == rows // 2 else plain for row in range(rows)] + [spare]
     return plans, rows // 2 + 1
@@ -356,21 +430,16 @@ def draw_stage2(drawing, bottom, spine, points):
         y = base + STAGE2_DIFF
         bar_y = y + height + BAR_GAP
         rail_top = base + RAIL
-        reach = {"SOURCE": [], "DRAIN": []}
+        drains = []
         gate_pads = []
         x = 0
         for role, count in plan:
-            # Single units: the ring ends and the replica
-            if role in ("dummy", "replica"):
+            # Ring ends, single units with every terminal on VDD
+            if role == "dummy":
                 source, drain, gate = mos(drawing, STAGE2_KIND, x, y, STAGE2_W, STAGE2_L)
                 strap(drawing, drain, gate)
                 to_rail(drawing, source, rail_top)
-                if role == "dummy":
-                    to_rail(drawing, drain, rail_top)
-                else:
-                    hold = centre(gate)
-                    stack(drawing, *hold)
-                    risers["HOLD"] = hold
+                to_rail(drawing, drain, rail_top)
                 x += unit + STAGE2_GAP
                 continue
 
@@ -385,25 +454,27 @@ def draw_stage2(drawing, bottom, spine, points):
                 bar_contact(drawing, first, bar_y)
                 drawing.box("m1", box[0], box[3] - 100, box[2], bar_y + 100)
             elif role == "array":
-                for index, (middle, box) in enumerate(columns):
-                    net = "SOURCE" if index % 2 == 0 else "DRAIN"
-                    offset = SOURCE_TRACK if net == "SOURCE" else DRAIN_TRACK
-                    via1(drawing, middle, y + offset)
-                    reach[net].append(middle)
-                gate_pads.append(bar_contact(drawing, columns[0][0], bar_y))
-            else:
-                # Outputs: sources on SOURCE, drains on OUT, gates on PARK
-                drains = []
+                # Sources straight down to the VDD rail, drains on the m2 track
                 for index, (middle, box) in enumerate(columns):
                     if index % 2 == 0:
-                        via1(drawing, middle, y + SOURCE_TRACK)
-                        reach["SOURCE"].append(middle)
+                        to_rail(drawing, box, rail_top)
+                    else:
+                        via1(drawing, middle, y + DRAIN_TRACK)
+                        drains.append(middle)
+                gate_pads.append(bar_contact(drawing, columns[0][0], bar_y))
+            else:
+                # Outputs between their dummy fingers, gates on PARK
+                assert len(columns) == len(OUTPUT_CONTACTS)
+                outs = []
+                for (middle, box), net in zip(columns, OUTPUT_CONTACTS):
+                    if net == "VDD":
+                        to_rail(drawing, box, rail_top)
                     else:
                         via1(drawing, middle, y + OUT_TRACK)
-                        drains.append(middle)
-                drawing.box("m2", min(drains) - 160, y + OUT_TRACK - TRACK // 2,
-                            max(drains) + 160, y + OUT_TRACK + TRACK // 2)
-                out_x = max(drains)
+                        outs.append(middle)
+                drawing.box("m2", min(outs) - 160, y + OUT_TRACK - TRACK // 2,
+                            max(outs) + 160, y + OUT_TRACK + TRACK // 2)
+                out_x = max(outs)
                 via2(drawing, out_x, y + OUT_TRACK)
                 via3(drawing, out_x, y + OUT_TRACK)
                 drawing.box("m3", out_x - 190, y + OUT_TRACK - 350, out_x + 190,
@@ -421,14 +492,12 @@ def draw_stage2(drawing, bottom, spine, points):
         points["VDD"].append(rail_middle)
         implant(drawing, STAGE2_KIND, 0, row_right, y, y + height)
 
-        # Source and drain tracks to the spines
-        for net, offset in (("SOURCE", SOURCE_TRACK), ("DRAIN", DRAIN_TRACK)):
-            if not reach[net]:
-                continue
-            drawing.box("m2", spine[net] - 185, y + offset - TRACK // 2, max(reach[net]) + 160,
-                        y + offset + TRACK // 2)
-            via2(drawing, spine[net], y + offset)
-            points[net].append(y + offset)
+        # Drain track to its spine
+        if drains:
+            drawing.box("m2", spine["DRAIN"] - 185, y + DRAIN_TRACK - TRACK // 2,
+                        max(drains) + 160, y + DRAIN_TRACK + TRACK // 2)
+            via2(drawing, spine["DRAIN"], y + DRAIN_TRACK)
+            points["DRAIN"].append(y + DRAIN_TRACK)
 
         # Gate bar from its first pad to the spine, any later bar of the row
         # through an m3 jumper to the bar of the row above
@@ -456,28 +525,55 @@ def draw_stage2(drawing, bottom, spine, points):
 
 
 # ---------------------------------------------------------------------------
-# Control, replica sink and interphase capacitor
+# Control, boost amplifier and compensation capacitor
 # ---------------------------------------------------------------------------
 
+def lvtn(drawing, x1, y1, x2, y2):
+    drawing.cell.shapes(drawing.layout.layer(*LVTN)).insert(db.Box(x1, y1, x2, y2))
+
+
 def device_row(drawing, devices, kind, y):
-    """Devices left to right from x = 0, bottoms aligned at y."""
+    """Fingers left to right from x = 0, bottoms aligned at y.
+
+    Each finger is a device of its own. Neighbouring low-threshold devices
+    share one LVTN shape, which keeps the marker's spacing rule.
+    """
     placed = []
+    runs = []
     x = 0
-    for name, w, l, drain_net, gate_net, source_net in devices:
-        source, drain, gate = mos(drawing, kind, x, y, w, l)
-        placed.append((name, w, (source, source_net), (drain, drain_net), (gate, gate_net)))
-        x += extent(kind, l) + DEVICE_GAP
-    implant(drawing, kind, 0, x - DEVICE_GAP, y, y + int(max(device[1] for device in devices) * 1000))
+    for name, w, l, drain_net, gate_net, source_net, fingers, low in devices:
+        for _ in range(fingers):
+            source, drain, gate = mos(drawing, kind, x, y, w, l)
+            placed.append((name, w, (source, source_net), (drain, drain_net), (gate, gate_net)))
+            right = x + extent(kind, l)
+            if low:
+                if runs and runs[-1][2] == len(placed) - 1:
+                    runs[-1] = (runs[-1][0], max(runs[-1][1], w), len(placed), right)
+                else:
+                    runs.append((x, w, len(placed), right))
+            x = right + DEVICE_GAP
+    tallest = int(max(device[1] for device in devices) * 1000)
+    implant(drawing, kind, 0, x - DEVICE_GAP, y, y + tallest)
+    for left, w, _, right in runs:
+        lvtn(drawing, left - LVTN_ENCLOSE, y - LVTN_ENCLOSE, right + LVTN_ENCLOSE,
+             y + int(w * 1000) + LVTN_ENCLOSE)
     return placed, x - DEVICE_GAP
 
 
 def draw_control(drawing, bottom, spine, points, risers):
     width = {"p": max(device[1] for device in PMOS), "n": max(device[1] for device in NMOS)}
-    w_nets = ordered([device[3] for device in NMOS] + [device[5] for device in NMOS]
-                     + ["PARK", "HOLD", "KICK"])
-    v_nets = ordered(device[4] for device in NMOS)
-    u_nets = ordered([device[3] for device in PMOS] + [device[5] for device in PMOS])
-    t_nets = ordered(device[4] for device in PMOS)
+    # PARK rises from the array below, so it takes the lowest track and its
+    # riser meets no drop coming down from the NMOS row. NA keeps an empty
+    # track beside it in every channel.
+    w_nets = ["PARK"] + quiet(ordered([device[3] for device in NMOS] + [device[5] for device in NMOS]
+                                      + ["DCAP"], ("VDD", "VSS", "PARK")), "NA")
+    # IBIAS on the highest gate track between empty tracks, so no gate drop
+    # crosses it and no switching net runs beside it. Beside ACTB and the
+    # amplifier's AX it kicked the comparator's bias at every boost edge.
+    v_nets = quiet(ordered((device[4] for device in NMOS if device[4] != "IBIAS"), ()), "NA") + \
+        [SPACER, SPACER + " ", "IBIAS", SPACER + "  "]
+    u_nets = quiet(ordered([device[3] for device in PMOS] + [device[5] for device in PMOS]), "NA")
+    t_nets = quiet(ordered((device[4] for device in PMOS), ()), "NA")
 
     # NMOS row over the bottom channel
     channel_w = Channel(w_nets, bottom)
@@ -512,26 +608,25 @@ def draw_control(drawing, bottom, spine, points, risers):
             stack(drawing, x, y)
             above.drop(drawing, net, x, y)
 
-    # Array risers land on the bottom channel
+    # Array riser lands on the lowest track of the bottom channel
     for net, (x, y) in risers.items():
-        assert x > n_right + 800
+        assert channel_w.track[net] == min(channel_w.track.values())
         channel_w.drop(drawing, net, x, y)
 
-    # Interphase capacitor right of the rows
-    side = KICK_SIDE * 1000
+    # Compensation capacitor right of the rows, top plates on DCAP
+    side = CAP_SIDE * 1000
     cap_left = max(n_right, p_right) + 4000
     cap_bottom = n_rail + RAIL + 1500
     plates = []
-    for index in range(KICK_UNITS):
-        x = cap_left + index * (side + KICK_GAP)
-        plates.append(mim(drawing, x, cap_bottom, KICK_SIDE, KICK_SIDE))
+    for index in range(CAP_PLATES):
+        x = cap_left + index * (side + CAP_GAP)
+        plates.append(mim(drawing, x, cap_bottom, CAP_SIDE, CAP_SIDE))
     drawing.box("m3", plates[0][0][0], plates[0][0][1], plates[-1][0][2], plates[-1][0][3])
-    assert cap_bottom + side + 140 < channel_t.top
     cap_middle = cap_bottom + side // 2
     landing = plates[0][0][0] - 2000
     drawing.box("m4", landing - 165, cap_middle - 500, plates[-1][1][2], cap_middle + 500)
     via3(drawing, landing, cap_middle)
-    channel_w.drop(drawing, "KICK", landing, cap_middle)
+    channel_w.drop(drawing, "DCAP", landing, cap_middle)
     tab_x = plates[0][0][0] + 1500
     drawing.box("m3", tab_x - 500, n_rail + RAIL // 2, tab_x + 500, plates[0][0][1] + 100)
     stack(drawing, tab_x, n_rail + RAIL // 2)
@@ -546,31 +641,9 @@ def draw_control(drawing, bottom, spine, points, risers):
     drawing.box("nwell", -RAIL_OVERHANG - 400, p_rail - 400, p_right + RAIL_OVERHANG + 400,
                 p_top)
 
-    # Replica sink, drain on the left, each source strapped to the next drain
-    s_rail = channel_t.top + 800
-    s_y = s_rail + RAIL + 400
-    pitch = extent("nfet_01v8", SINK_L) + DEVICE_GAP
-    units = [mos(drawing, "nfet_01v8", index * pitch, s_y, SINK_W, SINK_L)
-             for index in range(SINK_UNITS)]
-    s_right = (SINK_UNITS - 1) * pitch + extent("nfet_01v8", SINK_L)
-    implant(drawing, "nfet_01v8", 0, s_right, s_y, s_y + SINK_W * 1000)
-    for left, right in zip(units, units[1:]):
-        drawing.box("m1", left[1][0], left[1][1], right[0][2], left[1][3])
-    to_rail(drawing, units[-1][1], s_rail + RAIL)
-    drawing.box("m1", units[0][2][0], units[0][2][1], units[-1][2][2], units[0][2][3])
-    points["VSS"].append(rail(drawing, "ptap", -RAIL_OVERHANG, s_right + RAIL_OVERHANG, s_rail,
-                              spine["VSS"]))
-    channel_s = Channel(["HOLD", "IBIAS"], s_y + SINK_W * 1000 + 730 + CHANNEL_GAP)
-    hold = centre(units[0][0])
-    stack(drawing, *hold)
-    channel_s.drop(drawing, "HOLD", *hold)
-    bias = centre(units[0][2])
-    stack(drawing, *bias)
-    channel_s.drop(drawing, "IBIAS", *bias)
-
-    for channel in (channel_w, channel_v, channel_u, channel_t, channel_s):
+    for channel in (channel_w, channel_v, channel_u, channel_t):
         channel.finish(drawing, spine, points)
-    return channel_s.top, max(s_right, cap_right)
+    return max(channel_t.top, plates[-1][0][3]), cap_right
 
 
 # ---------------------------------------------------------------------------
@@ -591,7 +664,8 @@ def draw(layout):
     extent_box = drawing.cell.bbox()
     left = extent_box.left - MARGIN
     bottom = extent_box.bottom - MARGIN
-    right = max(extent_box.right, stage1_right, stage2_right, control_right) + MARGIN
+    right = max(extent_box.right, stage1_right, stage2_right + 3 * VM_CLEAR,
+                control_right) + MARGIN
     top = extent_box.top + MARGIN
     ports = {}
     for net, ys in points.items():
@@ -605,9 +679,16 @@ def draw(layout):
             drawing.label("m3", net, x, top - PORT_WIDTH // 2)
             ports[net] = [("m3", (x - PORT_WIDTH // 2, top - MARGIN, x + PORT_WIDTH // 2, top))]
 
-    # Output on m4 to the right edge
+    # V_m leaves the array across its rows to the lower edge, runs below it
+    # and rises beside it, so it never runs along a drain or gate track
     out_x, out_y = out
-    box = drawing.box("m4", out_x - 165, out_y - OUT_WIDTH // 2, right, out_y + OUT_WIDTH // 2)
+    half = OUT_WIDTH // 2
+    low = stage2_bottom - 400 - STAGE_GAP // 2
+    side = stage2_right + RAIL_OVERHANG + 400 + VM_CLEAR
+    drawing.box("m4", out_x - half, low - half, out_x + half, out_y + half)
+    drawing.box("m4", out_x - half, low - half, side + half, low + half)
+    drawing.box("m4", side - half, low - half, side + half, out_y + half)
+    box = drawing.box("m4", side - half, out_y - half, right, out_y + half)
     drawing.label("m4", "VM", right - OUT_WIDTH // 2, out_y)
     ports["VM"] = [("m4", (right - MARGIN, box[1], right, box[3]))]
     drawing.box("boundary", left, bottom, right, top)

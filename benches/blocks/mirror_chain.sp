@@ -43,7 +43,7 @@ option abstol=1e-15 reltol=1e-5 vntol=1e-9 method=gear
 * Division ratio
 * ---------------------------------------------------------------------------
 
-save i(vout) v(tail) v(xmc.gate) v(xmc.hold)
+save i(vout) v(tail)
 dc ITAIL 23u 40u 1u
 let tail_current = 23e-6 + 1e-6*vector(18)
 let iout = i(vout)
@@ -52,21 +52,16 @@ if iout[0] <= 0 or iout[12] <= 0 or iout[17] <= 0
   quit 1
 end
 let ratio = tail_current/iout
-let offset = 1000*(v(xmc.hold) - v(xmc.gate))
 let ratio_23ua = ratio[0]
 let ratio_35ua = ratio[12]
 let ratio_40ua = ratio[17]
 let iout_35ua_na = 1e9*iout[12]
-let hold_offset_23ua_mv = offset[0]
-let hold_offset_40ua_mv = offset[17]
 echo "ratio_23ua = $&ratio_23ua"
 echo "ratio_35ua = $&ratio_35ua"
 echo "ratio_40ua = $&ratio_40ua"
 echo "iout_35ua_na = $&iout_35ua_na"
 let tail_35ua_v = v(tail)[12]
 echo "tail_35ua_v = $&tail_35ua_v"
-echo "hold_offset_23ua_mv = $&hold_offset_23ua_mv"
-echo "hold_offset_40ua_mv = $&hold_offset_40ua_mv"
 destroy all
 
 * ---------------------------------------------------------------------------
@@ -146,16 +141,21 @@ foreach phase 1 2 3
   end
 end
 
-* gate drift through the HOLD cycles, from the tail stop to EN fall
-let gate_before_hold = -1
-let gate_after_hold = -1
-meas tran gate_before_hold find v(xmc.gate) at=472.9u > /dev/null
-meas tran gate_after_hold find v(xmc.gate) at=485.9u > /dev/null
-if gate_before_hold < 0 or gate_after_hold < 0
-  echo "error: no gate voltage around the HOLD cycles"
+* start state: gate just before each phase against its value in phase 1
+let held_1 = -1
+let held_2 = -1
+let held_3 = -1
+meas tran held_1 find v(xmc.gate) at=19.9u > /dev/null
+meas tran held_2 find v(xmc.gate) at=272.9u > /dev/null
+meas tran held_3 find v(xmc.gate) at=538.9u > /dev/null
+meas tran gate_phase_1 avg v(xmc.gate) from=149u to=219u > /dev/null
+if held_1 < 0 or held_2 < 0 or held_3 < 0
+  echo "error: no gate voltage before a phase"
   quit 1
 end
-let hold_drift_mv = 1000*(gate_after_hold - gate_before_hold)
+let start_offset_mv = 1000*(held_1 - gate_phase_1)
+let start_gap_mv = 1000*(held_2 - held_1)
+let start_hold_gap_mv = 1000*(held_3 - held_1)
 
 * supply current and charge of the first 50 us
 let idle_rest = -1
@@ -194,7 +194,9 @@ echo "gate_wake_hold_gap_us = $&gate_wake_hold_gap_us"
 echo "wake_charge_rest_pct = $&wake_charge_rest_pct"
 echo "wake_charge_gap_pct = $&wake_charge_gap_pct"
 echo "wake_charge_hold_gap_pct = $&wake_charge_hold_gap_pct"
-echo "hold_drift_mv = $&hold_drift_mv"
+echo "start_offset_mv = $&start_offset_mv"
+echo "start_gap_mv = $&start_gap_mv"
+echo "start_hold_gap_mv = $&start_hold_gap_mv"
 echo "idle_rest_na = $&idle_rest_na"
 echo "idle_gap_na = $&idle_gap_na"
 echo "active_na = $&active_na"

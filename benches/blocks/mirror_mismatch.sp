@@ -21,7 +21,7 @@ XMC    tail out en ibias vdd 0 mirror_chain
 .control
 set num_threads=1
 option abstol=1e-15 reltol=1e-5 vntol=1e-9
-save i(vout) v(tail) v(xmc.gate) v(xmc.hold)
+save i(vout) v(tail)
 dc ITAIL 23u 40u 1u
 
 * 23, 35 and 40 uA are points 0, 12 and 17
@@ -36,12 +36,10 @@ let ratio = ratio_all[12]
 let ratio_23ua = ratio_all[0]
 let ratio_40ua = ratio_all[17]
 let iout_na = 1e9*iout[12]
-let hold_offset_mv = 1000*(v(xmc.hold)[12] - v(xmc.gate)[12])
 echo "ratio = $&ratio"
 echo "ratio_23ua = $&ratio_23ua"
 echo "ratio_40ua = $&ratio_40ua"
 echo "iout_na = $&iout_na"
-echo "hold_offset_mv = $&hold_offset_mv"
 let tail_v = v(tail)[12]
 echo "tail_v = $&tail_v"
 quit 0
