@@ -57,12 +57,15 @@ XUP2  PARK   ACTD MID    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * While idle the diode-connected array itself carries about 31 nA, so both
 * phases wake from the array's own gate voltage at that current. It
 * restores the gate within the 66 us of HOLD and interphase after a phase at
-* any tail current, and no replica mismatch enters the start state. While
-* active the same current goes to a PMOS diode at about the drain's level,
-* so the sink never leaves saturation and does not kick IBIAS.
+* any tail current, and no replica mismatch enters the start state. During
+* the boost the same current times the boost on NA, and for the rest of the
+* phase it goes to a PMOS diode at about the drain's level. The sink so
+* never leaves saturation and does not kick IBIAS when it is steered.
 XHK   KS     IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHS   DRAIN  ACTB  KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHU   KD     ACT   KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHU   NA     BOOST KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHV   KV     ACT   KS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHW   KD     BOOSTB KV   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHD   KD     KD    VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
@@ -103,17 +106,12 @@ XCSP  DCAP   AD    DRAIN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XCSN  DCAP   ADB   DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Timer
-* NA falls from VDD on a copy of the stage-1 current after ACT rises, so AD
-* follows ACT by about 0.6 pF x 0.95 V / I1: 3.1 us at 186 nA (ss_cold),
-* 2.1 us at 280 nA (ff_hot). The window so scales with the boosted loop's
-* slow pole, which goes with I1 too, and with 3.5 uA (1 MOhm) it is 20 us.
-* NA must keep an empty track beside it: 27 fF of wiring to ADX, the
-* inverter it drives, held the ramp at the threshold for a microsecond.
+* NA falls from VDD on the keep current after ACT rises, so AD follows ACT by
+* about 80 fF x 0.9 V / 31 nA, 2.3 us, 45 fF of it the wiring of NA.
+* A copy of the stage-1 current made the window 3.7 us at ss_cold, and the
+* late handover then disturbed the comparator bias within its wake-up.
 XTP   NA     ACT   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN   NA     ACT   NS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTD   NS     TAIL  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
-XTC   VSS    NA    VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTC   VSS    NA    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Latch NA low once AD rises, because a floating NA crept back over the
 * threshold on leakage at ff_hot and fired a second boost 14 us later
 XTL1  NA     AD    NL    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -14,7 +14,6 @@ from devices import (Drawing, KINDS, LICON, LICON_SPACE, MCON, MCON_SPACE, mim, 
 TAIL_UNITS     = 129            # XTAIL
 STAGE1_OUTPUTS = 1              # XN1
 DETECT_UNITS   = 1              # XDET
-TIMER_UNITS    = 1              # XTD
 ARRAY_UNITS    = 387            # XP2
 OUTPUT_UNITS   = 3              # XOUT
 CAP_PLATES     = 2              # XCD
@@ -101,7 +100,8 @@ NMOS = [
     ("XCSN",  2,    0.15, "DCAP",   "ADB",    "DRAIN", 1, True),
     ("XSPN",  0.42, 0.15, "PARK",   "ACT",    "GATE",  1, False),
     ("XHS",   0.42, 0.15, "DRAIN",  "ACTB",   "KS",    1, False),
-    ("XHU",   0.42, 0.15, "KD",     "ACT",    "KS",    1, False),
+    ("XHV",   0.42, 0.15, "KV",     "ACT",    "KS",    1, False),
+    ("XHW",   0.42, 0.15, "KD",     "BOOSTB", "KV",    1, False),
     ("XBL1",  2,    2,    "AX",     "AX",     "VSS",   4, False),
     ("XBL2",  2,    2,    "AOUT",   "AX",     "VSS",   4, False),
     ("XAIN",  0.42, 0.15, "ADB",    "ADX",    "VSS",   1, False),
@@ -116,8 +116,8 @@ NMOS = [
     ("XAN2",  0.42, 0.15, "ACT",    "DETECT", "VSS",   1, False),
     ("XKN",   0.42, 0.15, "ACTB",   "ACT",    "VSS",   1, False),
     ("XDN",   0.42, 0.15, "ACTD",   "ACTB",   "VSS",   1, False),
-    ("XTN",   0.42, 0.15, "NA",     "ACT",    "NS",    1, False),
-    ("XTC",   4,    4,    "VSS",    "NA",     "VSS",   4, False),
+    ("XHU",   0.42, 0.15, "NA",     "BOOST",  "KS",    1, False),
+    ("XTC",   2,    2,    "VSS",    "NA",     "VSS",   1, False),
     ("XTL1",  0.42, 0.15, "NA",     "AD",     "NL",    1, False),
     ("XTL2",  0.42, 0.15, "NL",     "ACT",    "VSS",   1, False),
     ("XTIN",  0.42, 1,    "ADX",    "NA",     "VSS",   1, False),
@@ -137,7 +137,7 @@ LVTN_ENCLOSE   = 200
 # Spines left of the arrays, innermost first
 # ---------------------------------------------------------------------------
 
-ARRAY_NETS     = ["GATE", "DRAIN", "TAIL", "DETECT", "NS", "PARK", "OUT"]
+ARRAY_NETS     = ["GATE", "DRAIN", "TAIL", "DETECT", "PARK", "OUT"]
 PORTS          = ["TAIL", "EN", "IBIAS", "VDD", "VSS"]
 SPINE_FIRST    = -2500
 SPINE_PITCH    = 800
@@ -167,7 +167,7 @@ def spine_nets():
     shared = {net for device in PMOS + NMOS for net in device[3:6]
               if sum(net in channel for channel in channels) > 1}
     assert shared - set(PORTS) - set(ARRAY_NETS) == set(CONTROL_SPINES) | {"NA"}
-    return ["GATE", "DRAIN", "TAIL", "NA", "DETECT", "NS", "PARK"] + CONTROL_SPINES + \
+    return ["GATE", "DRAIN", "TAIL", "NA", "DETECT", "PARK"] + CONTROL_SPINES + \
         ["EN", "IBIAS", "VDD", "VSS"]
 
 
@@ -287,12 +287,11 @@ def fill(rows, columns, fixed, role, spare):
 
 
 def stage1_cells():
-    active = TAIL_UNITS + STAGE1_OUTPUTS + DETECT_UNITS + TIMER_UNITS
+    active = TAIL_UNITS + STAGE1_OUTPUTS + DETECT_UNITS
     rows, columns = grid(active, STAGE1_COLUMNS)
-    assert STAGE1_OUTPUTS == 1 and DETECT_UNITS == 1 and TIMER_UNITS == 1
+    assert STAGE1_OUTPUTS == 1 and DETECT_UNITS == 1
     middle = (rows // 2, columns // 2)
-    fixed = {middle: "output", (middle[0] + 1, middle[1]): "detect",
-             (middle[0] - 1, middle[1]): "timer"}
+    fixed = {middle: "output", (middle[0] + 1, middle[1]): "detect"}
     return fill(rows, columns, fixed, "diode", rows * columns - active)
 
 
@@ -353,11 +352,10 @@ def draw_stage1(drawing, spine, points):
             gate_x, gate_y = centre(gate)
             via1(drawing, gate_x, gate_y)
             last_gate = (gate_x, gate)
-            if role in ("output", "detect", "timer"):
+            if role in ("output", "detect"):
                 drain_x = centre(drain)[0]
                 via1(drawing, drain_x, y + 500)
-                bars[{"output": "DRAIN", "detect": "DETECT", "timer": "NS"}[role]] = \
-                    (drain_x, y + 500)
+                bars["DRAIN" if role == "output" else "DETECT"] = (drain_x, y + 500)
         if last_gate:
             gate_x, gate = last_gate
             drawing.box("m2", spine["TAIL"] - 185, gate[1], gate_x + 160, gate[3])
