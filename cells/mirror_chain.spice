@@ -107,11 +107,11 @@ XCSN  DCAP   ADB   DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 
 * Timer
 * NA falls from VDD on the keep current after ACT rises, so AD follows ACT by
-* about 85 fF x 0.9 V / 31 nA, 2.5 us, 45 fF of it the wiring of NA.
+* about 80 fF x 0.9 V / 31 nA, 2.3 us, 45 fF of it the wiring of NA.
 * A copy of the stage-1 current made the window 3.7 us at ss_cold, and the
 * late handover then disturbed the comparator bias within its wake-up.
 XTP   NA     ACT   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTC   VSS    NA    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTC   VSS    NA    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Latch NA low once AD rises, because a floating NA crept back over the
 * threshold on leakage at ff_hot and fired a second boost 14 us later
 XTL1  NA     AD    NL    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

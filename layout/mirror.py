@@ -117,7 +117,7 @@ NMOS = [
     ("XKN",   0.42, 0.15, "ACTB",   "ACT",    "VSS",   1, False),
     ("XDN",   0.42, 0.15, "ACTD",   "ACTB",   "VSS",   1, False),
     ("XHU",   0.42, 0.15, "NA",     "BOOST",  "KS",    1, False),
-    ("XTC",   2,    2.25, "VSS",    "NA",     "VSS",   1, False),
+    ("XTC",   2,    2,    "VSS",    "NA",     "VSS",   1, False),
     ("XTL1",  0.42, 0.15, "NA",     "AD",     "NL",    1, False),
     ("XTL2",  0.42, 0.15, "NL",     "ACT",    "VSS",   1, False),
     ("XTIN",  0.42, 1,    "ADX",    "NA",     "VSS",   1, False),
