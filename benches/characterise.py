@@ -55,18 +55,22 @@ def _instance(fields):
     return nodes[:-1], nodes[-1]
 
 
-def output_units(text, net="vm", gate_tag="park"):
-    """Probe paths of the stage-2 output units of the mirror.
+def output_unit_signs(text, net="vm", gate_tag="park"):
+    """{probe path: sign of its drain current} of the stage-2 output units.
 
-    Every kit pfet_01v8 whose drain is the core's monitor node and whose
-    gate is the mirror's park net, searched through the hierarchy below
-    monitor_core, so the flat extraction and the schematic both serve.
+    Every kit pfet_01v8 with its gate on the mirror's park net and its drain
+    or source on the core's monitor node, searched through the hierarchy
+    below monitor_core, so the flat extraction and the schematic both serve.
+    The reduced extraction orders drain and source by net name, so a unit
+    can list the monitor node as its source, and its drain current then
+    counts with the sign -1. A dummy with both on the monitor node carries
+    no current and is left out.
     """
     circuits = _subcircuits(text)
     if "monitor_core" not in circuits:
         raise CharacteriseError("the netlist has no monitor_core subcircuit")
 
-    found = []
+    found = {}
 
     def visit(name, path, mapping, depth):
         if depth > 4:
@@ -78,9 +82,10 @@ def output_units(text, net="vm", gate_tag="park"):
             nodes, model = _instance(fields)
             local = [mapping.get(node, f"{path}/{node}") for node in nodes]
             if model == KIT_PFET and len(nodes) == 4:
-                drain, gate = local[0], nodes[1]
-                if drain == net and gate_tag in gate.split(".")[-1].split("_")[-1]:
-                    found.append(f"{path}.{fields[0]}")
+                drain, gate, source = local[0], nodes[1], local[2]
+                if gate_tag in gate.split(".")[-1].split("_")[-1] and \
+                        (drain == net) != (source == net):
+                    found[f"{path}.{fields[0]}"] = 1 if drain == net else -1
             elif model in circuits:
                 inner = circuits[model][0]
                 if len(inner) != len(nodes):
@@ -95,12 +100,23 @@ def output_units(text, net="vm", gate_tag="park"):
     return found
 
 
+def output_units(text, net="vm", gate_tag="park"):
+    """Probe paths of the stage-2 output units of the mirror."""
+    return list(output_unit_signs(text, net, gate_tag))
+
+
+def netlist_text():
+    if "SIGNOFF_NETLIST" not in os.environ:
+        raise sim.SimulationError("SIGNOFF_NETLIST not set; run the bench through signoff sim")
+    return open(os.environ["SIGNOFF_NETLIST"]).read()
+
+
+def unit_probe(path):
+    return f"@m.{path}.m{KIT_PFET}[id]"
+
+
 def unit_probes(text=None):
-    if text is None:
-        if "SIGNOFF_NETLIST" not in os.environ:
-            raise sim.SimulationError("SIGNOFF_NETLIST not set; run the bench through signoff sim")
-        text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    return [f"@m.{path}.m{KIT_PFET}[id]" for path in output_units(text)]
+    return [unit_probe(path) for path in output_units(netlist_text() if text is None else text)]
 
 
 # ---------------------------------------------------------------------------
@@ -313,7 +329,8 @@ def jobs(conditions, tag, runs=(LONG, SHORT)):
 
 
 def run_phase(waves, conditions, electrode_ohm=sim.ELECTRODE_OHM):
-    units = [sim.raw_name(probe) for probe in unit_probes()]
+    units = {sim.raw_name(unit_probe(path)): sign
+             for path, sign in output_unit_signs(netlist_text()).items()}
     missing = [name for name in units if name not in waves]
     if missing:
         raise CharacteriseError(f"run lacks the output-unit currents {missing}")
@@ -322,7 +339,8 @@ def run_phase(waves, conditions, electrode_ohm=sim.ELECTRODE_OHM):
                          waves["v(xdut.en_mon)"], waves["v(xdut.step)"],
                          waves["v(xdut.xstim.xmonitor.compout)"],
                          waves["v(xdut.xstim.xmonitor.reset)"], waves[vm],
-                         sum(waves[name] for name in units), conditions.vdd, VREF,
+                         sum(sign * waves[name] for name, sign in units.items()),
+                         conditions.vdd, VREF,
                          electrode_ohm)
 
 

@@ -206,6 +206,28 @@ def test_output_units_through_the_hierarchy():
     assert characterise.output_units(LEVELS) == ["xdut.xstim.xmonitor.xcore.xmirror.xout"]
 
 
+REVERSED = """
+.subckt monitor_core TAIL VREF IBIAS EN RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMPOUT VDD VSS
+XR1 VDD xmirror_park VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=1
+XR2 vm xmirror_park vm VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=1
+XR3 VDD xmirror_park vm VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=3 mult=3
+XR4 vm xmirror_park VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 m=1
+.ends
+"""
+
+
+def test_output_units_listed_either_way_round():
+    assert characterise.output_unit_signs(REVERSED) == {
+        "xdut.xstim.xmonitor.xcore.xr3": -1, "xdut.xstim.xmonitor.xcore.xr4": 1}
+
+
+def test_output_unit_dummies_left_out():
+    dummies = LEVELS.replace(".ends mirror_chain", "XDM1 VDD PARK VDD VDD sky130_fd_pr__pfet_01v8 "
+                             "w=2 l=5\nXDM2 OUT PARK OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=5\n"
+                             ".ends mirror_chain")
+    assert characterise.output_units(dummies) == ["xdut.xstim.xmonitor.xcore.xmirror.xout"]
+
+
 def test_unit_probe_names():
     probes = characterise.unit_probes(FLAT)
     assert probes[0] == "@m.xdut.xstim.xmonitor.xcore.xr1.msky130_fd_pr__pfet_01v8[id]"
