@@ -215,6 +215,202 @@ sharing diffusion under one gate bar (877 fF), and the kick capacitor was
 retuned on the extraction (3 x 10.5 um). The whole-macro wake-up on the
 extracted core is the figure the row judges.
 
+4.8 Wake-up spread over mismatch
+--------------------------------
+
+On commit aa8b70c the wake-up bench read 7.32 to 16.49 us at ss_cold over 8
+mismatch samples (nominal 9.32 us), 5.24 to 5.74 us at tt and 4.24 to
+8.08 us at ff_hot, with the extracted core. The stage-2 gate was held by a
+one-unit replica about 75 mV below its final value, and at wake the array
+drain rose to VDD and kicked it back up. Both terms are tens of millivolts,
+so their difference carried the replica's mismatch (about 2.6 mV a sigma)
+and the shift of the final value with the stage-1 current (about 16 mV
+between the corners). The gate reached the array through the diode switch
+of about 1 MOhm, so the wake was a second-order response that overshot by
+2 to 5 mV and then decayed with a time constant of about 1.85 us at
+ss_cold. The 2% band is 0.466 mV of gate at 0 C, so a 5 us wake-up allowed
+only about 7 mV of start error. The two phases also started from different
+states, the cathodic phase from the held gate and the anodic one from the
+end of the cathodic phase. At 10 kOhm and code 7 the extracted core held
+the gate 72.1 mV above its final value before the cathodic phase and
+38.8 mV before the anodic one, a difference of 28.1 mV (tt, one-off run in
+``build/explore/base_tt10k``).
+
+4.9 Start state from the array's keep current
+---------------------------------------------
+
+The replica, its 25-unit sink, the source switch and the kick capacitor
+were removed, and the array source sits on VDD. While the chain is idle a
+sink of w=1 l=8 on IBIAS draws about 31 nA from the array drain, so the
+whole array stays diode-connected at that current, and both phases start
+from the array's own gate voltage at 31 nA. The start error is then the
+array's own slope between 31 nA and the stage-1 current, about 77 mV at
+ss_cold and 97 mV at tt and ff_hot, and the array's threshold mismatch does
+not enter it. The keep state is restored within the HOLD cycles and the
+interphase after a phase, and it is also the state the chain settles to
+after power-up, RST_N or a long rest, which the bench's phase from rest
+starts from. The two phases' held levels differ by less than 0.5 mV at the
+bench's tail current and at 10 kOhm (below).
+
+The large start error is removed by a boost at the start of each phase.
+For about 2.3 us after ACT rises the diode switch is open and a follower
+amplifier (low-threshold PMOS pair, 15 to 25 uA of tail) drives the gate to
+the drain voltage, with 3 pF of MIM on the drain for stability. The array
+then settles as a boosted loop within a few tenths of a millivolt. The end
+of the boost is timed by the keep current discharging about 80 fF on NA. At
+the end the amplifier and capacitor switches open first, and the diode
+switch closes two slow inverters later, so the charge released by the
+amplifier stays off the gate. For the rest of the phase the keep current
+goes to a PMOS diode, so the sink never leaves saturation and IBIAS is not
+kicked when the current is steered.
+
+The table below gives the wake-up on the extracted core at nominal devices
+(runs ``build/run_wake20_ss``, ``build/run_wake_tt_final`` and
+``build/run_wake20_ff``, on commit 1359790). The start error and held level
+are taken 0.1 us before each phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start error, rest / interphase, mV
+     - Held difference, mV
+     - Gate settled, rest / interphase, us
+     - Comparator bias settled, rest / interphase, us
+     - Wake-up, us
+   * - ss_cold
+     - 77.4 / 76.5
+     - -0.31
+     - 3.94 / 4.00
+     - 4.05 / 4.15
+     - 4.15
+   * - tt
+     - 92.0 / 91.4
+     - -0.29
+     - 5.35 / 5.45
+     - 4.03 / 4.07
+     - 5.45
+   * - ff_hot
+     - 97.7 / 97.3
+     - -0.12
+     - 3.92 / 3.89
+     - 4.43 / 4.40
+     - 4.43
+
+Over 20 mismatch samples on the extracted core the figures were as below
+(same runs). At ss_cold one sample missed the 5 us row (sample 12, 5.15 us)
+and sample 15 read 4.97 us. The three slowest samples (12, 15 and 16) have
+the smallest start errors and are limited by the gate in the phase from
+rest, which points at the handover at the end of the boost rather than at
+the start state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, us
+     - Sigma, us
+     - Samples above 5 us
+     - Start error from rest, mV
+     - Held difference, mV
+   * - ss_cold
+     - 4.00 to 5.15
+     - 0.32
+     - 1 of 20
+     - 71.1 to 83.3 (sigma 2.67)
+     - -0.46 to -0.21
+   * - tt
+     - 4.88 to 5.75
+     - 0.23
+     - no row
+     - 86.3 to 97.6 (sigma 2.49)
+     - -0.42 to -0.23
+   * - ff_hot
+     - 4.15 to 4.84
+     - 0.15
+     - 0 of 20
+     - 92.9 to 102.7 (sigma 2.18)
+     - -0.21 to -0.08
+
+At 10 kOhm and code 7 the gate was held 201.4 mV above its final value
+before the cathodic phase and 197.5 mV before the anodic one, a difference
+of 0.38 mV against 28.1 mV before (tt, one-off run in
+``build/explore/wake10k_final``). At that current the gate settled after
+13.7 us in both phases against 17.3 us before, and the comparator bias
+after 13.1 and 13.7 us in both designs, so the comparator needs as long
+there. The gate settles slowest at tt (5.35 us from rest at nominal
+devices), which was not studied further.
+
+The supply row at tt rose from 137.5 to 177.7 nA, most of it the 31 nA
+keep current, which flows at all times (run ``build/run_supply_tt``, analog
+100.7 nA, idle 82.9 nA, logic 27.0 nA). The mirror's block bench gave a ratio of 16,499 at tt, 16,596 at
+ss_cold and 16,431 at ff_hot (runs ``build/run_mc_tt``, ``build/run_mc_ss``
+and ``build/run_mc_ff``, schematic) and a spread of 2.48% over 30 samples
+at tt (run ``build/run_mm30_tt``).
+
+At tt the code-7 charge at code 16 rose from 16.25 to 16.58 nC, the trim
+search chose code 15 (margin 15 codes) with an error of 0.38%, and the
+balance moved from 0.0038 to 0.017 nC (runs ``build/run_codes_tt`` and
+``build/run_trim_tt``, extracted core). At ss_cold the code-7 charge at
+code 16 rose from 18.84 to 19.17 nC, and the search kept code 11 (margin
+11 codes) with an error of -0.15% against -2.24% (run
+``build/run_trim_ss``). The mirror output now starts below its final
+current, where the old start state put it above, which matches the sign of
+the charge change. The size of the change was not analysed.
+
+The wake-up bench stops once the anodic phase's final-value window is over
+(290 us). One run took 0.6 CPU minutes at ss_cold and 0.9 at ff_hot, and
+the two 20-sample rows took 13.6 and 22.7 CPU minutes including the
+nominal run and the repeats after solver jumps of the one-shot latch (2.8).
+
+4.10 Boost timing traps
+-----------------------
+
+The wake-up depends on the end of the boost to within a few tenths of a
+microsecond, because the handover leaves 0.2 to 0.8 mV on the gate against
+a band of 0.466 mV at ss_cold. In a trial with the boost held on for the
+whole phase the gate settled within 3.0 to 3.7 us, so the handover is the
+limit. The following versions of the timer were tried and dropped.
+
+- A timer current copied from IBIAS with its own diode kicked IBIAS by
+  about 4 mV at each switch, and the comparator bias settled 2 us later.
+  The keep sink itself is now steered, and stays in saturation.
+- IBIAS routed beside ACTB and AX coupled 10 and 5.6 fF to them. IBIAS now
+  runs between empty tracks, and couples about 1 fF to NA.
+- NA drawn next to ADX had 27 fF to it, and the Miller feedback of the
+  first inverter slowed and moved the timer. NA has an empty track on each
+  side in every channel.
+- At ff_hot NA floated after the boost, crept back over the inverter
+  threshold on leakage and fired a second boost 14 us later. NA is now
+  latched low from AD until ACT falls.
+- A timer on a copy of the stage-1 current (commit fd8cfa3) made the
+  window 3.7 us at ss_cold and read 4.31 to 5.64 us over 20 samples at
+  ss_cold (3 above 5 us). It was reverted.
+- A longer timer capacitor (w=2 l=2.25, about 2.5 us of boost) read 4.01
+  to 6.11 us over 20 samples at ss_cold (3 above 5 us). It was reverted.
+
+4.11 Stage-2 output island and V_m route
+----------------------------------------
+
+The output island had three fingers, two of them at an end of the
+diffusion, against 9% of the array's fingers. It now has five fingers with
+a dummy on PARK at each end (VDD on both sides of one, OUT on both sides of
+the other), so every output finger has a gate on each side as in the array.
+
+V_m ran 62 um on met4 along the stage-2 centre row over the source and
+drain tracks, with 5.67 fF to mirror nets and 1.96 fF to the comparator
+TAIL. It now drops from the output drain across the lower rows into the
+gap above stage 1, runs below the array and rises beside it, 1.5 um clear,
+to the VM port, which stays at the right edge at the centre-row height.
+On the extraction it carries 4.62 fF to mirror nets (DRAIN 2.15, GATE 1.25,
+PARK 1.22 fF). The 1.96 fF to the comparator TAIL is on the top cell's
+route and did not change.
+
+The MIM plates of the compensation capacitor have no nwell, diffusion,
+tap, poly, li1 or met1 under them (capm.10), and the low-threshold
+switches and amplifier pair sit in one implant box for each contiguous run
+of low-threshold devices.
+
 5. Comparator and One-Shot
 ==========================
 
@@ -384,6 +580,17 @@ because the code-2 pair at tt held two raw files, the run that met a
 solver jump of the one-shot latch and its repeat at 125 ns (2.8). The plot
 script now reads the repeat at the shortest step, which is the run the
 bench measured, and fails when the pairs of a code sit at two trim codes.
+
+6.9 In-situ ratio read from a dummy finger
+------------------------------------------
+
+After the stage-2 source moved onto VDD (4.9), the in-situ characterisation
+of ``model_mc`` read a ratio of about 1e34 and a trim code of 1. The
+reduction of the extraction orders drain and source by net name, so the
+three output units were listed from VDD to vm, and the search for units
+with vm on the drain found only the dummy finger with vm on both sides.
+Units are now found with vm on either terminal, each current is signed to
+match, and dummies are left out.
 
 7. Trim Array
 =============

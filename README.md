@@ -40,7 +40,7 @@ extraction.
 |------------------|--------------------------------------------------------------------------|
 | `hbridge`        | four g5v0d10v5 switches, long-channel P-gate pull-ups                    |
 | `level_shifter`  | VDD to VSTORE cross-coupled shifter with input inverter (four used)       |
-| `mirror_chain`   | 129-unit tail diode, stage 1 and a tail detector, stage 2 of 387:3 units, replica hold and kick capacitor |
+| `mirror_chain`   | 129-unit tail diode, stage 1 and a tail detector, stage 2 of 387:3 units, idle keep current and boosted wake |
 | `trim_capacitor` | 7 fixed and 31 switched cap_mim_m3_1 units of 2.5 um, one switch under each unit |
 | `reset_switch`   | nfet_01v8 across V_m                                                      |
 | `comparator`     | PMOS-input OTA with common-centroid pair and loads, gain stage, output inverter |
