@@ -156,13 +156,15 @@ worst-sample: all
 
 # Layout rules and unit tests, then signoff on every configuration, side by
 # side; only SIGNOFF FAIL or ERROR stops the run, and the pending list is
-# printed either way.
+# printed either way. Each bench runs at most two pairs at once unless
+# PAIR_JOBS says otherwise, because with every pair started at once the load
+# reached about 20 on 8 cores and a wake-up run took up to 1.6 times its CPU.
 test: all layout-rules
 	$(PYTHON) -m pytest -q tests
 	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; \
+	  ( PAIR_JOBS=$${PAIR_JOBS:-2} signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; \
 	    echo $$? > $(BUILD)/signoff-$$name.code ) & \
 	done; wait; \
 	status=0; for config in $$configs; do \

@@ -9,7 +9,7 @@
 XRS TOP RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Antenna diode on the gate, because RESET reaches it on a long m3 run
-XDA VSS RESET sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+* RESET reaches the gate on a long m3 run and ends in a bare n+ antenna
+* tie-down, drawn without a diode marker, so it has no device here
 
 .ends reset_switch

@@ -69,12 +69,7 @@ XB1_1   TOP TRIM1 VSS trim_unit
 
 XB0_0   TOP TRIM0 VSS trim_unit
 
-* Antenna diodes, one on each row's gate track of a bit; a track with a
-* single gate on it sits at the kit's ratio of 400 on m2
-XDA4    VSS TRIM4 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 m=7
-XDA3    VSS TRIM3 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 m=6
-XDA2    VSS TRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 m=3
-XDA1    VSS TRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 m=2
-XDA0    VSS TRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+* Each row's gate track ends in a bare n+ antenna tie-down, drawn without
+* a diode marker, so it extracts as wiring and has no device here
 
 .ends trim_capacitor

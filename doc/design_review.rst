@@ -16,6 +16,12 @@ and of the plan for mismatch and the drawn core, which ran the landed
 schematic (a code-2 pair, the mirror ratio over 12 fixed seeds and the
 comparator trip point over 16 seeds at tt) and worked further cases by
 reading; they are listed in section 3 with the run that now covers each.
+R24 to R36 come from the review of the signed-off landing, which ran the
+wake-up bench over 8 mismatch samples, the kit's capm.10 rule and Magic's
+antenna check on the built core, and counted the solver's repeats and the
+sign-off's CPU time. Section 4 lists those of them that the third step took
+up (R24 to R29, R33, R34 and R36). R30 to R32 and R35 belong to later steps
+of the plan and are not built yet.
 
 2. Findings
 ===========
@@ -249,3 +255,113 @@ the schematic unless they say extracted.
      - The bias input is 50 nA, drawn from VDD in the benches, counted in
        ``core_na`` and printed apart as ``bias_na``.
      - ``supply`` at tt.
+
+4. Findings on the Signed-off Landing
+=====================================
+
+The table gives each finding of the third review that this step took up,
+with its failing case, severity, fix and the run that covers it. Wake-up
+figures come from the whole macro with the extracted core and the other
+blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
+2026-12-21 (20 samples at ss_cold from 17:55 and at ff_hot from 18:00).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Over 8 mismatch samples the wake-up read 7.32 to 16.49 us at
+       ss_cold, 5.24 to 5.74 us at tt and 4.24 to 8.08 us at ff_hot,
+       because the stage-2 gate started from a replica offset that a kick of
+       the same size was meant to cancel.
+     - Blocks ``wakeup`` for part of the population
+     - The replica, kick capacitor and source switch are gone. A keep
+       current of about 31 nA holds the whole array diode-connected while
+       the chain is idle, and a follower boosts the gate for about 2.3 us at
+       the start of each phase (design notes 4.9). Over 20 samples the
+       wake-up read 4.00 to 4.52 us at ss_cold and 4.19 to 4.70 us at
+       ff_hot.
+     - ``wakeup_mismatch_slow`` and ``wakeup_mismatch_fast`` (20 samples,
+       at most 5 us), ``wakeup`` at every corner.
+   * - R25
+     - 1,646 edges of met1, li1, poly, diff and tap lay under the trim
+       array's MIM plates (capm.10), which the sign-off's DRC decks do not
+       code.
+     - Blocks tape-out
+     - Each switch stands in the column gap beside its tab, and the rails
+       and gate tracks run below the row (design notes 7.4). The stage-2
+       compensation plates have nothing under them.
+     - ``layout/check_capm.py`` in ``make test`` (no edge on the core), the
+       fault ``trim_switch_under_plate`` (1,863 edges), pending row
+       ``capm_10``.
+   * - R26
+     - Magic's antenna check found six gates over the ratio of 400, the
+       reset gate at 1,131.
+     - Gate damage, leakage onto V_m
+     - An antenna diode on every trim gate track and on RESET (design
+       notes 7.5).
+     - ``layout/check_antenna.py`` in ``make test`` (no gate over the
+       ratio), pending row ``antenna_ratio``.
+   * - R27
+     - The comparator pair's diffusion ended on INP fingers, and the
+       stage-2 output was a three-finger island with two end fingers.
+     - Costs offset and ratio, unseen in the extraction
+     - A dummy gate at each end of the pair's diffusion (design notes 5.11)
+       and a five-finger output island with a dummy on PARK at each end
+       (design notes 4.11).
+     - LVS of ``signoff/monitor_core.toml`` with the dummies in the
+       schematics, ``comparator_offset_sigma`` and
+       ``mirror_ratio_spread``.
+   * - R28
+     - V_m ran 62 um along the stage-2 centre row over the source and
+       drain tracks, with 5.67 fF to mirror nets.
+     - Costs margin
+     - V_m leaves the output drain across the lower rows and runs below
+       the array to its port (design notes 4.11). It now carries 4.62 fF to
+       mirror nets and 1.72 fF to the comparator's TAIL (full extraction).
+     - ``core_step`` of ``signoff/monitor_core.toml``, which prints both
+       couplings at every corner.
+   * - R29
+     - About one pair run in five met a solver jump of the one-shot latch
+       and was repeated at a shorter step.
+     - A repeat can hide a real spurious STEP
+     - The pair decks run Gear at reltol=5e-5, under which no first run of
+       49 met the jump, at 1.10 times the CPU of the trim bench at ss_cold
+       (design notes 2.9). A STEP without a comparator decision fails the
+       run, and nothing is repeated.
+     - Every pair bench, unit tests of the check.
+   * - R33
+     - A gate value held from the last phase fails its own budget and
+       holds nothing after power-up, RST_N or a long rest.
+     - Blocks ``wakeup`` and balance
+     - No value is held. The keep state of R24 is the array's own bias at
+       the keep current, which the chain settles to after power-up, RST_N
+       or a rest, and which is restored within HOLD and the interphase.
+       The start error from rest read 73.9 to 83.8 mV at ss_cold and 95.2
+       to 103.6 mV at ff_hot over the 20 samples, and the boost takes it
+       up.
+     - ``wakeup``, whose cathodic phase starts from the settled disabled
+       state and which prints the start error of both phases.
+   * - R34
+     - The cathodic phase woke from the parked gate and the anodic one from
+       the end of the cathodic phase, 28.1 mV apart at 10 kOhm (extracted,
+       tt).
+     - Blocks balance across the electrode range
+     - Both phases start from the keep state. The held levels differ by
+       -0.42 to -0.23 mV at ss_cold and -0.32 to -0.08 mV at ff_hot over
+       the 20 samples, and by 0.38 mV at 10 kOhm (tt, one-off run of
+       design notes 4.9). 1 MOhm was not run.
+     - ``held_difference_mv`` printed by ``wakeup``, ``balance`` of
+       ``codes`` at every corner.
+   * - R36
+     - The sign-off took 136 to 191 of the 240 CPU minutes that 30 minutes
+       on 8 cores allow, before the rows over mismatch and the new solver
+       setting.
+     - CI time, rows failed by time-out
+     - CPU_FIX
+     - CPU_COVER

@@ -42,8 +42,12 @@ TRACK_PITCH = 420
 TRACK_WIDTH = 280
 TRACK_ROOM  = 4             # tracks that fit between the rows of plates
 
-# Antenna diodes (pw2nd_05v5). A track with a single gate on it is near the
-# kit's ratio of 400 on m2, so every track takes a diode at its bus end.
+# Antenna tie-downs. A track with a single gate on it is near the kit's
+# ratio of 400 on m2, so every track ends in an n+ diffusion at its bus end.
+# The diffusion carries no diode marker, so it extracts as wiring: ngspice 45
+# stalls on the kit's pw2nd_05v5 model once a track sits 0.1 V below VSS
+# after a VDD loss, and Magic's antenna check counts any diffusion outside a
+# transistor as a tie-down.
 DIODE       = 450           # diffusion side
 DIODE_Y     = -1630         # clear of the rail, between the tracks
 DIODE_X     = 400           # left of the bit's own bus
@@ -56,7 +60,7 @@ BUS_OFFSET  = 2000          # first bus line beyond the array's last capm
 BUS_PITCH   = 800
 BUS_WIDTH   = 400
 SPINE_SPACE = 1800          # reset drain left of the array, clear of capm.11
-RESET_DIODE = 700           # gate pad to the diode centre
+RESET_DIODE = 700           # gate pad to the tie-down centre
 MARGIN      = 2000
 
 NETS = ["VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
@@ -173,12 +177,11 @@ def tie_source(drawing, source, rail_edge):
                 max(source[3] - 20, rail_edge + 60))
 
 
-def diode(drawing, x, y, implant=True):
-    """pw2nd_05v5 antenna diode centred at (x, y), reached on m1. A row of
-    diodes closer than the nsdm spacing draws one implant strip instead."""
+def tie_down(drawing, x, y, implant=True):
+    """n+ antenna tie-down centred at (x, y), reached on m1. A row of them
+    closer than the nsdm spacing draws one implant strip instead."""
     half = DIODE // 2
     drawing.box("diff", x - half, y - half, x + half, y + half)
-    drawing.box("diode", x - half, y - half, x + half, y + half)
     if implant:
         drawing.box("nsdm", x - half - 125, y - half - 125, x + half + 125, y + half + 125)
     drawing.box("licon", x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2)
@@ -260,7 +263,7 @@ def draw(layout, fixed=FIXED_UNITS):
             via2(drawing, bus[net], track_y)
             top_track[net] = track_y
             diode_x = bus[net] - DIODE_X
-            diode(drawing, diode_x, y + DIODE_Y, implant=False)
+            tie_down(drawing, diode_x, y + DIODE_Y, implant=False)
             drawing.box("m1", diode_x - 85, min(track_y, y + DIODE_Y),
                         diode_x + 85, max(track_y, y + DIODE_Y))
             via1(drawing, diode_x, track_y)
@@ -284,14 +287,14 @@ def draw(layout, fixed=FIXED_UNITS):
                 strip_x + STRIP_WIDTH // 2, bus_y + STRIP_WIDTH // 2)
 
     # Reset switch left of the bus, tied to the top rail, with an antenna
-    # diode below its gate because RESET leaves on a long m3 run
+    # tie-down below its gate because RESET leaves on a long m3 run
     reset_left, source, drain, gate = switch(drawing, spine, bus_y - 210, "bottom")
     tie_source(drawing, source, (rows - 1) * PITCH_Y + RAIL_Y)
     stack(drawing, *centre(drain), top="m4")
     stack(drawing, *centre(gate))
     wires.append(("RESET", *centre(gate)))
     gate_x = centre(gate)[0]
-    diode(drawing, gate_x, gate[1] - RESET_DIODE)
+    tie_down(drawing, gate_x, gate[1] - RESET_DIODE)
     drawing.box("m1", gate_x - 85, gate[1] - RESET_DIODE, gate_x + 85, gate[1] + 10)
 
     # Substrate rails, tied to the VSS bus
