@@ -474,6 +474,19 @@ the start state.
      - 92.9 to 102.7 (sigma 2.18)
      - -0.21 to -0.08
 
+The same rows on the merged design (commit 0b2924c, with the pair
+tolerance of 2.9, the trim switches of 7.4 and the comparator dummies of
+5.11) held every sample, at 4.00 to 4.52 us (sigma 0.15 us) at ss_cold and
+4.19 to 4.70 us (sigma 0.14 us) at ff_hot, with start errors from rest of
+73.9 to 83.8 and 95.2 to 103.6 mV and held differences of -0.42 to -0.23
+and -0.32 to -0.08 mV (``signoff sim signoff/stimulator.toml wakeup
+--samples 20``, 2026-12-21 from 17:55 at ss_cold and 18:00 at ff_hot). These
+are other chips than those above, because the comparator's dummies changed
+the order of the mismatch draws, so the miss of sample 12 was not repeated
+on the same chip. The margin at ss_cold is small, 0.48 us on this draw,
+and on the earlier draw the two timer variants below each put 3 of 20
+samples over 5 us.
+
 At 10 kOhm and code 7 the gate was held 201.4 mV above its final value
 before the cathodic phase and 197.5 mV before the anodic one, a difference
 of 0.38 mV against 28.1 mV before (tt, one-off run in
@@ -842,6 +855,41 @@ switch, and ``layout/reduce_extraction.py`` merges them as it merges the
 other units. ``layout/check_antenna.py`` reports no gate over the ratio now.
 The first drawing of the diodes failed nsdm.1 in eight places, because the
 diodes of a row stand 0.8 um apart, so each row now shares one nsdm strip.
+The diodes were later drawn without their marker (7.6).
+
+7.6 Power-loss deck stalled on the antenna diodes
+-------------------------------------------------
+
+After the diodes of 7.5 the ``power_loss`` deck no longer finished. On
+commit 0b2924c it stopped with "Timestep too small" at 150.94 us at tt and
+ss_cold, and at ff_hot ran into the sign-off's 30-minute limit, where it had
+taken about 0.4 CPU minutes a corner before (sign-off run of 2026-12-21 from
+18:06). The deck alone at tt, run with ``signoff sim`` in separate folders,
+finished in 25 s on commit aa8b70c, ran more than 3 minutes on commit
+4b4be22 (the diodes, before the new stage-2 gate) and more than 30 minutes
+on commit 0b2924c at the old tolerance of reltol=1e-4. On commit 4b4be22,
+taking the TRIM diodes out of the run's netlist by hand brought it back to
+18 s, while taking out the RESET diode alone did not.
+
+When VDD falls, the low TRIM tracks couple below VSS, TRIM3 to -0.16 V,
+and then creep back. Once a track reached -0.1 V it stayed there, the
+diode's current changed sign between time points at a constant 0.1 V, and
+the steps fell to 20 to 70 ps. The kit's model of ``diode_pw2nd_05v5`` has
+php = 0.2, so 0.1 V forward is the point fc times php where ngspice 45
+changes the sidewall's depletion charge to its linear extension. Neither
+trapezoidal integration, trtol=40, abstol=1e-11, chgtol=1e-13 or 1e-12 nor
+maxord=2 finished within 4 minutes on the netlist of commit 0b2924c. With
+each diode replaced in that netlist by a grounded-gate nfet_01v8, whose
+junctions are BSIM4's, the deck finished.
+
+Magic's antenna check counts every diffusion outside a transistor as a
+tie-down, so the diodes are now drawn as the same 0.45 um n+ squares
+without the diode marker. They extract as wiring, leave the schematics, and
+the check still reports no gate over the ratio. DRC and LVS stay clean in
+``signoff/monitor_core.toml``, and the deck read 0.097, 0.058 and 0.127 nC
+at tt, ss_cold and ff_hot in about 30 s a corner (``signoff sim`` in a work
+tree of commit 0b2924c with the change, 2026-12-21 at about 19:28). The junctions are no longer simulated. Each is 0.2 fF and
+a few fA of leakage on a track that a logic buffer drives.
 
 8. Phase Logic
 ==============

@@ -303,8 +303,10 @@ blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
      - Magic's antenna check found six gates over the ratio of 400, the
        reset gate at 1,131.
      - Gate damage, leakage onto V_m
-     - An antenna diode on every trim gate track and on RESET (design
-       notes 7.5).
+     - An n+ tie-down on every trim gate track and on RESET (design notes
+       7.5). It is drawn without the diode marker, because ngspice 45
+       stalled on the kit's diode model in the power-loss deck (design
+       notes 7.6).
      - ``layout/check_antenna.py`` in ``make test`` (no gate over the
        ratio), pending row ``antenna_ratio``.
    * - R27

@@ -21,7 +21,7 @@ The signal path is shown below.
 ```
  VSTORE ──┬───────────────┬──────────            VDD
         [P1]            [P2]                      │
- E1 ──────┤   100 kOhm    ├────── E2          mirror stage 2 (pfet_01v8 129:1, gate held while off)
+ E1 ──────┤   100 kOhm    ├────── E2          mirror stage 2 (pfet_01v8 129:1, kept biased while off)
         [N1]            [N2]                      │ I/16,641
           └──── TAIL ─────┘                       ├── V_m ──┬── trim_capacitor (TRIM latched at START)
                  │  ╲ mirror stage 1              │         ├── reset_switch ◄──┐
@@ -41,7 +41,7 @@ extraction.
 | `hbridge`        | four g5v0d10v5 switches, long-channel P-gate pull-ups                    |
 | `level_shifter`  | VDD to VSTORE cross-coupled shifter with input inverter (four used)       |
 | `mirror_chain`   | 129-unit tail diode, stage 1 and a tail detector, stage 2 of 387:3 units, idle keep current and boosted wake |
-| `trim_capacitor` | 7 fixed and 31 switched cap_mim_m3_1 units of 2.5 um, one switch under each unit |
+| `trim_capacitor` | 7 fixed and 31 switched cap_mim_m3_1 units of 2.5 um, one switch beside each unit |
 | `reset_switch`   | nfet_01v8 across V_m                                                      |
 | `comparator`     | PMOS-input OTA with common-centroid pair and loads, gain stage, output inverter |
 | `one_shot`       | current-starved pulse, armed after its input was low, reset held while off |
@@ -164,8 +164,14 @@ watchdog one cycle late (caught by `logic`). Its corners are those of the
 locked `signoff/stimulator.limits.toml`: tt (1.55 V, 4.3 V, 27 C), ss_cold
 (1.45 V, 3.5 V, 0 C, resistors and capacitors high) and ff_hot (1.65 V,
 4.5 V, 70 C, low). `signoff/monitor_core.toml` judges the drawn core: DRC in
-the kit's KLayout deck and Magic, LVS, one row on the core alone and a
-planted layout fault, at the same three corners.
+the kit's KLayout deck and Magic, LVS, one row on the core alone and two
+planted layout faults (a TRIM gate via missing, caught by LVS, and a trim
+switch slid under its plate, caught by the capm.10 check), at the same
+three corners. Two rules of the kit are not in the sign-off's decks, so
+`make layout-rules`, which `make test` runs first, checks every drawn GDS
+for MIM plates over nwell, diff, tap, poly, li1 or met1 (capm.10,
+`layout/check_capm.py`) and for gates over Magic's antenna ratio
+(`layout/check_antenna.py`), and fails on any edge or violation.
 
 The block benches simulate the leaf schematics. Every bench that
 instantiates `monitor_core` simulates its extraction, which Magic writes and
