@@ -566,6 +566,25 @@ tap, poly, li1 or met1 under them (capm.10), and the low-threshold
 switches and amplifier pair sit in one implant box for each contiguous run
 of low-threshold devices.
 
+4.12 In-situ ratio spread at its budget
+---------------------------------------
+
+The mirror ratio read in situ by ``model_mc`` on the extracted core over 20
+samples at tt has been 2.30% sigma/mean on commit c50a35e, 2.67% on the
+stage-2 design of 4.9 (run ``build/run_model_mc_tt`` of the work tree of
+commit 1359790, 19 samples), 2.44% on commit 0b2924c (sign-off run of
+2026-12-21 from 18:06) and 3.99% on commit 56843f7 (clean-clone ``make
+test`` of 2026-12-21 from 19:37), against the 3% of
+``mirror_ratio_spread_insitu``. The last two are the same circuit. The
+antenna tie-downs of 7.6 took six devices out of the netlist, so the seeds
+draw other chips. On that draw the samples spread from 15,367 to 17,860
+with no single outlier, and the spread of the code-7 charge before trim
+rose with it, from 2.20% to 3.91% between the two runs. The mirror's own bench reads 2.48% over
+30 samples on the schematic. The output island of three w=2 l=5 units in
+weak inversion is expected to take most of it. The row stands in the
+pending list, and a larger output island and array, or a stage-2 current
+further from weak inversion, is not attempted yet.
+
 5. Comparator and One-Shot
 ==========================
 
@@ -1060,6 +1079,24 @@ three. ``make pair`` on a clean clone of commit 6995b23 took 5 min 57 s
 (5.5 CPU minutes in two runs) against 8 min 20 s (7.8 CPU minutes in three
 runs) on commit f7132a6, with the same code 16 and error (+1.578% and
 +1.555% in the two phases).
+
+10.7 Wake-up rows over mismatch in the sign-off time
+----------------------------------------------------
+
+``make test`` on a clean clone of commit 56843f7 with an empty HOME took
+33.7 minutes on 8 cores and 222 CPU minutes (2026-12-21 from 19:37), against
+the aim of 30 minutes. The sign-off's spec check took 29.0 minutes and its
+planted faults a further 3.0 minutes after it, and the unit tests, layout
+rules and build the rest. The 43 runs of the wake-up bench (the three
+nominal corners and the two 20-sample rows) took 45.7 CPU minutes, 19.3 at
+ss_cold and 25.2 at ff_hot for the rows over mismatch. The other command
+benches took as the README gives. The first sign-off of the merged design
+(commit 0b2924c, from 18:06) started every pair of a bench at once, ran at
+a load of about 20 on 8 cores, and a wake-up run took 1.0 CPU minutes at
+ss_cold there against 0.6 in a run of the bench alone, so ``make test`` now
+runs at most two pairs of a bench at once (``PAIR_JOBS=2``). That run also
+took 60 minutes, because the power-loss deck stalled (7.6). No bench was
+moved out of the sign-off, so the time stands in the pending list.
 
 11. Corner Crossings
 ====================

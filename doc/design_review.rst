@@ -262,8 +262,8 @@ the schematic unless they say extracted.
 The table gives each finding of the third review that this step took up,
 with its failing case, severity, fix and the run that covers it. Wake-up
 figures come from the whole macro with the extracted core and the other
-blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
-2026-12-21 (20 samples at ss_cold from 17:55 and at ff_hot from 18:00).
+blocks as schematics, in the clean-clone ``make test`` of commit 56843f7
+started on 2026-12-21 at 19:37 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +284,9 @@ blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
        current of about 31 nA holds the whole array diode-connected while
        the chain is idle, and a follower boosts the gate for about 2.3 us at
        the start of each phase (design notes 4.9). Over 20 samples the
-       wake-up read 4.00 to 4.52 us at ss_cold and 4.19 to 4.70 us at
-       ff_hot.
+       wake-up read 3.97 to 4.59 us at ss_cold and 4.19 to 4.74 us at
+       ff_hot, and at nominal devices 5.42, 4.15 and 4.39 us at tt, ss_cold
+       and ff_hot.
      - ``wakeup_mismatch_slow`` and ``wakeup_mismatch_fast`` (20 samples,
        at most 5 us), ``wakeup`` at every corner.
    * - R25
@@ -344,8 +345,8 @@ blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
      - No value is held. The keep state of R24 is the array's own bias at
        the keep current, which the chain settles to after power-up, RST_N
        or a rest, and which is restored within HOLD and the interphase.
-       The start error from rest read 73.9 to 83.8 mV at ss_cold and 95.2
-       to 103.6 mV at ff_hot over the 20 samples, and the boost takes it
+       The start error from rest read 74.6 to 82.3 mV at ss_cold and 95.3
+       to 102.3 mV at ff_hot over the 20 samples, and the boost takes it
        up.
      - ``wakeup``, whose cathodic phase starts from the settled disabled
        state and which prints the start error of both phases.
@@ -355,7 +356,7 @@ blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
        tt).
      - Blocks balance across the electrode range
      - Both phases start from the keep state. The held levels differ by
-       -0.42 to -0.23 mV at ss_cold and -0.32 to -0.08 mV at ff_hot over
+       -0.42 to -0.23 mV at ss_cold and -0.20 to -0.08 mV at ff_hot over
        the 20 samples, and by 0.38 mV at 10 kOhm (tt, one-off run of
        design notes 4.9). 1 MOhm was not run.
      - ``held_difference_mv`` printed by ``wakeup``, ``balance`` of
@@ -365,5 +366,11 @@ blocks as schematics, run with ``signoff sim`` on commit 0b2924c on
        on 8 cores allow, before the rows over mismatch and the new solver
        setting.
      - CI time, rows failed by time-out
-     - CPU_FIX
-     - CPU_COVER
+     - The solver's CPU was measured on the trim bench at ss_cold first
+       (1.10 times, design notes 2.9), and ``make test`` runs at most two
+       pairs of a bench at once, because a load of about 20 on 8 cores
+       raised the CPU time of a run by up to 1.6 times. A clean-clone
+       ``make test`` of commit 56843f7 took 33.7 minutes and 222 CPU
+       minutes, of which the wake-up rows over mismatch took 44.5 (design
+       notes 10.7). Not met, and no bench was moved to a make target yet.
+     - Pending row ``signoff_time``, the README's CPU per bench.

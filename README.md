@@ -52,48 +52,52 @@ extraction.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit c50a35e that
-started on 2026-12-21 at 07:57 UTC (`.ci/run`, both configurations side by
-side), in which both `signoff run` commands ended SIGNOFF PASS. Every
-figure equals that of the CI run of commit d43a2a9 at 07:02 the same
-morning but the power-up rows, whose bench was mended in between
-(`doc/design_notes.rst`, section 6.7). In the first table every figure
-comes from the extracted core (Magic's extraction of `monitor_core`, reduced
-as section 3 says) with the bridge, shifters and one-shot as schematics, the
-kit buffers on STEP and on the logic's outputs at transistor level, and the
-logic co-simulated. The sign-off's own table labels these figures
-"schematic", because the other leaf cells are; the run's
-`netlists/monitor_core.spice` is the extraction.
+The figures below come from `make test` on a clean clone of commit 56843f7
+with an empty HOME, started on 2026-12-21 at 19:37 UTC, in which both
+configurations ran side by side. `signoff/monitor_core.toml` ended SIGNOFF
+PASS. `signoff/stimulator.toml` ended SIGNOFF FAIL on one row,
+`mirror_ratio_spread_insitu` (3.99% against 3%), which now stands in
+`signoff/pending`, so the same run reads SIGNOFF OPEN. In the first table
+every figure comes from the extracted core (Magic's extraction of
+`monitor_core`, reduced as section 3 says) with the bridge, shifters and
+one-shot as schematics, the kit buffers on STEP and on the logic's outputs
+at transistor level, and the logic co-simulated. The sign-off's own table
+labels these figures "schematic", because the other leaf cells are; the
+run's `netlists/monitor_core.spice` is the extraction.
 
 | Row                | Limit          | tt      | ss_cold | ff_hot  | Unit |
 |--------------------|----------------|---------|---------|---------|------|
 | function_typical (codes 0 to 7 failed) | 0 | 0   |         |         |      |
 | function_corners (codes 1, 2, 4, 7 failed) | 0 | 0 | 0     | 0       |      |
-| balance            | at most 0.2    | 0.0038  | 0.0114  | 0.0272  | nC   |
-| balance_stretch    | at most 0.1    | 0.0038  | 0.0114  | 0.0272  | nC   |
-| accuracy (after trim) | -5 to 5     | 1.578   | -2.241  | 1.080   | %    |
-| linearity          | at most 0.25   | 0.0018  | 0.0022  | 0.0020  | step |
-| wakeup             | at most 10     | 5.49    | 9.32    | 5.74    | us   |
-| wakeup_stretch     | at most 2      | 5.49 (missed) | 9.32 (missed) | 5.74 (missed) | us |
-| supply             | at most 200    | 137.5   |         |         | nA   |
+| balance            | at most 0.2    | 0.0109  | 0.0238  | 0.0152  | nC   |
+| balance_stretch    | at most 0.1    | 0.0109  | 0.0238  | 0.0152  | nC   |
+| accuracy (after trim) | -5 to 5     | 0.497   | 0.149   | 0.450   | %    |
+| linearity          | at most 0.25   | 0.0019  | 0.0025  | 0.0023  | step |
+| wakeup             | at most 10     | 5.42    | 4.15    | 4.39    | us   |
+| wakeup_stretch     | at most 2      | 5.42 (missed) | 4.15 (missed) | 4.39 (missed) | us |
+| wakeup_mismatch_slow / fast (20 samples, every one) | at most 5 | | 3.97 to 4.59 | 4.19 to 4.74 | us |
+| supply             | at most 200    | 177.7   |         |         | nA   |
 | leakage            | at most 5      |         |         | 0.093   | nA   |
-| trim_margin (codes to the nearer end) | at least 8 | 15 | 11 | 10   |      |
+| trim_margin (codes to the nearer end) | at least 8 | 15 | 11 | 11   |      |
 | open_electrode_fault / cathodic / anodic | 1, at most 307 us, 0 | 1, 300.02, 0 | 1, 300.02, 0 | 1, 300.02, 0 | |
-| power_loss_charge  | at most 2.29   | 0.097   | 0.059   | 0.127   | nC   |
+| power_loss_charge  | at most 2.29   | 0.097   | 0.058   | 0.127   | nC   |
 | power_loss_leg_current | at most 5  | 0.042   | 0.033   | 0.092   | nA   |
-| power-up charges (three orders, worst) | at most 2.29 | 1.1e-9 | 1.3e-9 | 4.2e-10 | nC |
-| power_up_peak (VDD late) | at most 1000 | 60.9 | 55.1    | 1.31    | nA |
+| power-up charges (three orders, worst) | at most 2.29 | 1.0e-9 | 1.1e-9 | 2.0e-10 | nC |
+| power_up_peak (VDD late) | at most 1000 | 60.3 | 55.1    | 1.32    | nA |
 
 The trim search ran at 27 C, 4.3 V and 1.55 V on each corner's process,
-resistors and capacitors (codes 16, 11 and 21), and the code was then held at
-the corner's own conditions. The code-7 charge at mid trim (code 16) was
-16.25, 18.84 and 13.96 nC. The supply figure holds 60.5 nA of analog current,
-50 nA of bias input and 27.0 nA of logic (OpenSTA, 48.6 nW at 1.8 V, on the
-synthesised netlist). The accuracy at ss_cold, -2.2%, is the row with the
-least margin, and most of it is the trim step, because codes 11 and 12 give
-2.0% below and above 16 nC at 27 C. At ff_hot the code held from 27 C gives
-0.5% more charge at 70 C and 4.5 V, where the earlier comparator loads gave
-3.1% (`doc/design_notes.rst`, section 5.10).
+resistors and capacitors (codes 15, 11 and 20), and the code was then held
+at the corner's own conditions. The code-7 charge at mid trim (code 16) was
+16.60, 19.20 and 14.12 nC, against 16.25, 18.84 and 13.96 nC before the
+stage-2 gate of `doc/design_notes.rst`, section 4.9, because the mirror
+output now starts below its final current. The balance moved from 0.0038,
+0.0114 and 0.0272 nC to the figures above. The supply figure holds 100.7 nA
+of analog current (82.9 nA between pairs), 50 nA of bias input and 27.0 nA
+of logic (OpenSTA, on the synthesised netlist), and the keep current of the
+stage-2 array, about 31 nA, flows at all times. The wake-up bench prints the
+stage-2 gate's start error before each phase (92.0, 77.4 and 97.7 mV from
+rest at tt, ss_cold and ff_hot) and the difference between the levels held
+before the two phases (-0.29, -0.31 and -0.11 mV).
 
 The error model's figures come from the same run. The model is characterised
 in situ on the whole macro with the extracted core at each corner, and the
@@ -101,13 +105,13 @@ mismatch samples draw their mismatch on that same netlist.
 
 | Row                          | Limit      | Figure                                  | Source |
 |------------------------------|------------|-----------------------------------------|--------|
-| model_agreement (code 7, worse phase) | at most 3 % | 0.426 / 0.378 / 0.384 % (tt / ss_cold / ff_hot) | model against extracted |
-| accuracy_mismatch (20 samples, tt) | -5 to 5 % | -1.602 to +1.564 %                  | model |
-| spread_before_trim (20 samples, stretch, reported) | | 2.16 % sigma/mean                | model |
-| mirror_ratio_spread_insitu (20 samples) | at most 3 % | 2.30 % sigma/mean              | extracted, in situ |
-| comparator_offset_sigma_insitu (20 samples) | at most 3 mV | 1.47 mV                   | extracted, in situ |
-| production_trim_error (5 samples each) | -5 to 5 % | ss_cold -1.955 to +1.414, ff_hot -1.398 to +0.498 % | model |
-| production_trim_margin (5 samples each) | at least 3 | ss_cold 11, ff_hot 9 codes      | model |
+| model_agreement (code 7, worse phase) | at most 3 % | 0.349 / 0.183 / 0.394 % (tt / ss_cold / ff_hot) | model against extracted |
+| accuracy_mismatch (20 samples, tt) | -5 to 5 % | -1.664 to +1.500 %                  | model |
+| spread_before_trim (20 samples, stretch, reported) | | 3.91 % sigma/mean                | model |
+| mirror_ratio_spread_insitu (20 samples) | at most 3 % | 3.99 % sigma/mean, missed (pending) | extracted, in situ |
+| comparator_offset_sigma_insitu (20 samples) | at most 3 mV | 1.87 mV                   | extracted, in situ |
+| production_trim_error (5 samples each) | -5 to 5 % | ss_cold -2.132 to +1.420, ff_hot -1.201 to +1.299 % | model |
+| production_trim_margin (5 samples each) | at least 3 | ss_cold 9, ff_hot 8 codes       | model |
 
 The logic rows come from the same run. The flow is the kit's stock
 OpenROAD flow on sky130hd, timed at the slow (ss, -40 C, 1.44 V) and fast
@@ -127,25 +131,29 @@ core's own row comes from its full extraction.
 
 | Row                      | Limit            | tt      | ss_cold | ff_hot  | Unit |
 |--------------------------|------------------|---------|---------|---------|------|
-| mirror_ratio (35 uA)     | 15,809 to 17,473 | 16,523  | 16,621  | 16,456  |      |
-| mirror_ratio_spread (30 samples) | at most 0.03 | 0.0249 |     |         |      |
-| comparator_offset_sigma (30 samples) | at most 3 | 1.76 |    |         | mV   |
-| comparator_delay (2.5 mV/us) | at most 1.5  | 0.93    | 0.99    | 0.86    | us   |
-| step_loop (2.5 mV/us)    | at most 2.5      | 1.41    | 1.57    | 1.29    | us   |
+| mirror_ratio (35 uA)     | 15,809 to 17,473 | 16,499  | 16,596  | 16,431  |      |
+| mirror_ratio_spread (30 samples) | at most 0.03 | 0.0248 |     |         |      |
+| comparator_offset_sigma (30 samples) | at most 3 | 1.68 |    |         | mV   |
+| comparator_delay (2.5 mV/us) | at most 1.5  | 0.94    | 1.00    | 0.88    | us   |
+| step_loop (2.5 mV/us)    | at most 2.5      | 1.42    | 1.58    | 1.31    | us   |
 | one_shot_pulse           | 0.3 to 1         | 0.46    | 0.54    | 0.41    | us   |
-| trim_reach_low / high    | -40 / +40        | -59.1 / +55.3 | -60.4 / +56.5 | -57.5 / +53.8 | % |
+| trim_reach_low / high    | -40 / +40        | -58.9 / +55.1 | -60.2 / +56.4 | -57.4 / +53.6 | % |
 | bridge on-resistance P / N | at most 1000   | 463 / 393 | 522 / 504 | 481 / 406 | Ohm |
-| core_step_code16 (extracted core) | -25 to 25 | 0.6  | 17.0    | -13.3   | %    |
+| core_step_code16 (extracted core) | -25 to 25 | 2.7  | 19.2    | -11.2   | %    |
 
 `signoff/monitor_core.toml` also gives zero DRC errors in the kit's KLayout
-deck and in Magic, an LVS match, a core area of 56,210 um^2, and catches
-its planted layout fault. `doc/datasheet.rst` gives every row with its
+deck and in Magic, an LVS match, a core area of 68,537 um^2, and catches
+both planted layout faults. Its `core_step` bench prints V_m's extracted
+coupling, 4.62 fF to the mirror's nets and 1.72 fF to the comparator's
+TAIL. `make layout-rules` finds no capm.10 edge under the 83 MIM plates and
+no gate over the antenna ratio. `doc/datasheet.rst` gives every row with its
 source and run.
 
-Nothing stands in `signoff/pending`. The model's records (`make records`,
-section 4) hold each mismatch sample's production trim at 0 C and 70 C
-within -1.64 to +1.89%, and the whole sign-off runs within its 30-minute aim
-(section 3).
+`signoff/pending` holds five rows. Two start with 'tool:' and name the kit
+rules that the sign-off's decks do not run (capm.10 and antenna ratios),
+with the own checks that stand in. Three are unmet and not attempted yet:
+the comparator delay over mismatch, the in-situ mirror spread on this draw,
+and the sign-off time (section 3).
 
 ## 3. Sign-off
 
@@ -179,15 +187,17 @@ instantiates `monitor_core` simulates its extraction, which Magic writes and
 `m=N mult=N`, so a merged group draws the mismatch of N units) and dropping
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
-The whole sign-off runs within its 30-minute aim. The clean-clone CI run of
-section 2 took 27.8 minutes on 8 cores (191 CPU minutes), and the one of
-07:02 the same morning, which ran the same simulations, 19.7 minutes (136
-CPU minutes), so the machine's speed alone moved it by 40%. Before the
-controller's inputs bypassed their kit buffers it took 34.7 to 38.9 minutes
-(`doc/design_notes.rst`, section 10.5). In those runs about a fifth of the
-pair runs were repeated at a shorter step after a solver jump of the
-one-shot latch. The pair decks now run at a tolerance under which no run
-met the jump, and no run is repeated (section 2.9 of the same notes).
+The whole sign-off no longer runs within its 30-minute aim. `make test` on
+a clean clone of commit 56843f7 took 33.7 minutes on 8 cores (222 CPU
+minutes), where the clean-clone CI runs of commit d43a2a9 and c50a35e had
+taken 19.7 and 27.8 minutes (136 and 191 CPU minutes). The wake-up rows over
+mismatch added 44.5 CPU minutes, and the time stands in `signoff/pending`
+(`doc/design_notes.rst`, section 10.7). `make test` runs at most two pairs of
+a bench at once (`PAIR_JOBS=2`, which the caller may override), because with
+every pair started at once the load reached about 20 on 8 cores and a run
+took up to 1.6 times its CPU. The pair decks run at a tolerance under which
+no run met the one-shot latch's solver jump, and no run is repeated
+(section 2.9 of the same notes).
 
 ## 4. Quick Start
 
@@ -264,27 +274,27 @@ beside the held pair at the predicted code.
 The table gives each bench with its CPU time on the extracted core, summed
 over its corners and samples. For the command benches it is the CPU time that
 each bench prints (of its ngspice runs, or of the logic tools for `logic`,
-`logic_reset` and `flow`), from the clean-clone CI run of commit d43a2a9
-started on 2026-12-21 at 07:02 UTC, which ran the same simulations as the
-run of section 2. For the decks it is
-the user time of `signoff sim signoff/stimulator.toml BENCH -j 1` over the
-bench's corners, measured on 2026-12-20 on the circuit before that commit.
+`logic_reset` and `flow`), from the clean-clone `make test` of section 2. For
+the decks it is the user time of `signoff sim signoff/stimulator.toml BENCH
+-j 1` over the bench's corners, measured on 2026-12-20 on an earlier circuit,
+except `power_loss`, which took about 0.5 minutes a corner in `signoff sim`
+on 2026-12-21 after the change of `doc/design_notes.rst`, section 7.6.
 
 | Bench              | Kind    | Corners, samples | Content                                           | CPU, all corners |
 |--------------------|---------|------------------|---------------------------------------------------|------------------|
-| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 16.6 min |
-| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 28.3 min (ss_cold 9.7) |
-| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 23.6 min (ff_hot 9.2) |
-| `wakeup`           | command | every            | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final | 1.6 min |
-| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 4.5 min |
-| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 1.4 min |
-| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 14.1 min |
-| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 16.6 min |
-| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 7.0 min |
+| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 17.3 min |
+| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 27.4 min (ss_cold 9.9) |
+| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 27.4 min (ss_cold 9.3) |
+| `wakeup`           | command | every, and 20 samples at ss_cold and ff_hot | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final, start error and held level of both phases | 45.7 min (samples 44.5) |
+| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 4.2 min |
+| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 2.4 min |
+| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 18.6 min |
+| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 30.2 min |
+| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 14.9 min |
 | `logic`, `logic_reset` | command | none       | self-checking RTL bench (20 cases), Icarus reset test | under 0.1 min |
-| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 3.3 min |
+| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 5.1 min |
 | `leakage`          | deck    | ff_hot           | bridge at rest, storage current                   | 0.3 min |
-| `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | 1.1 min |
+| `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | about 1.5 min |
 | `power_up`         | deck    | every            | VDD late, storage late, and both from cold        | 2.9 min |
 | `mirror_chain`     | deck    | every            | ratio over the tail range, wake-up, idle and active current (schematic) | 0.2 min |
 | `mirror_mismatch`  | deck    | tt, 30 samples   | ratio spread (schematic)                          | 0.4 min |
