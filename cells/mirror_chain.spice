@@ -73,10 +73,10 @@ XHD   KD     KD    VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=
 * ---------------------------------------------------------------------------
 
 * Amplifier
-* Unity-gain follower from DRAIN to GATE for the first 3 us of a phase, so
+* Unity-gain follower from DRAIN to GATE for the first 2.3 us or so of a phase, so
 * the 11 pF gate follows the drain node instead of integrating the error
 * current of the array. Low-threshold input pair for a common mode of
-* 0.63 V at 1.45 V. The tail takes 15 to 25 uA for those 3 us only.
+* 0.63 V at 1.45 V. The tail takes 15 to 25 uA during the boost only.
 XBA1  AX     AIN   AT    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=10 mult=10
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBA2  AOUT   AOUT  AT    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=10 mult=10
