@@ -22,13 +22,24 @@ waiting for the clock. Because the same diode, mirror, capacitor and
 comparator measure both phases, their charges match by construction, and the
 anodic phase ends on the count of the cathodic one.
 
-Between phases the monitor is off, except for the replica bias that holds
-the stage-2 mirror gate at its operating point. The macro contains no feedback
-amplifier and no self-biased block: the comparator runs open loop, the
-mirrors are driven by the tail current, and every bias current is copied
-from the IBIAS input. No stability or start-up row therefore applies. The
-cross-coupled level shifters and the one-shot latch are bistable logic, and
-their state at power-up is covered by the power-up rows of section 5.
+Between phases the comparator and one-shot are off, and the stage-2 array
+is kept diode-connected at about 31 nA by a sink of w=1 l=8 copied from
+IBIAS. Both phases therefore start from the array's own gate voltage at that
+current, and so does the first phase after power-up, RST_N or a long rest.
+For about 2.3 us after each phase starts, a follower amplifier with a
+low-threshold PMOS input pair (15 to 25 uA of tail) drives the stage-2 gate
+to the array drain, which carries 3 pF of MIM for stability. The gate is then
+handed back to the diode connection.
+
+This follower is the macro's one feedback amplifier, and it is on only
+during that boost. No row of the sign-off judges the stability of its loop
+on its own, and its settling is seen only in the wake-up rows of section 5.
+The comparator runs open loop and the mirrors are driven by the tail
+current. Every bias current is copied from the IBIAS input except the
+follower's tail, which is set by a PMOS with its gate on VSS, and no block
+is self-biased. The cross-coupled level shifters and the one-shot latch are
+bistable logic, and their state at power-up is covered by the power-up rows
+of section 5.
 
 2. Block Diagram
 ================
@@ -56,11 +67,14 @@ Block               Content
 H-bridge            four g5v0d10v5 switches, long-channel pull-ups holding P1 and
                     P2 off without VDD
 Level shifters      four cross-coupled VDD to VSTORE shifters
-Mirror chain        129-unit tail diode, stage 1, stage 2 with replica hold of its
-                    gate while the monitor is off
-Trim array          7 fixed and 31 switched cap_mim_m3_1 units, 5-bit binary
+Mirror chain        129-unit tail diode, stage 1, stage 2 of 387:3 units kept
+                    diode-connected at about 31 nA while idle, follower boost of
+                    the stage-2 gate at the start of each phase
+Trim array          7 fixed and 31 switched cap_mim_m3_1 units, 5-bit binary, one
+                    switch beside each unit
 Reset switch        nfet_01v8 across V_m
-Comparator          PMOS-input OTA with common-centroid pair and loads, gain stage
+Comparator          PMOS-input OTA with common-centroid pair and loads, a dummy
+                    gate at each end of the pair's diffusion, gain stage
 One-shot            current-starved pulse, re-armed only after its input was low
 Phase logic         phase sequencer, step counter, step watchdog, clock gate
 ==================  ==============================================================
@@ -126,21 +140,26 @@ through 200 kOhm (20 ms).
 5.1 Sources
 -----------
 
-Every figure below comes from one of the runs in the following table. In
-each, every analog block is at transistor level in ngspice, at the three
-corners of section 4 unless the table names one.
+Every figure below comes from one of the runs in the following table unless
+it names another run. In each, every analog block is at transistor level in
+ngspice, at the three corners of section 4 unless the table names one.
 
 =====  ====================================================  ================  ==================
 Run    Configuration                                         Started (UTC)     Verdict
 =====  ====================================================  ================  ==================
-S      ``signoff/stimulator.toml``                           2026-12-21 07:57  PASS
-C      ``signoff/monitor_core.toml``                         2026-12-21 07:57  PASS
+S      ``signoff/stimulator.toml``                           2026-12-21 19:38  FAIL, one row
+C      ``signoff/monitor_core.toml``                         2026-12-21 19:38  PASS
 =====  ====================================================  ================  ==================
 
-Runs S and C ran side by side in the clean-clone CI run (``.ci/run``) on
-commit c50a35e. Every figure equals that of the CI run on commit d43a2a9 at
-07:02 the same morning but the power-up rows, whose bench was mended in
-between (Stimulator Macro Design Notes, section 6.7).
+Runs S and C ran side by side in ``make test`` on a clean clone of commit
+56843f7 with an empty HOME. ``make test`` started at 19:37 and took 33.7
+minutes on 8 cores (222 CPU minutes). Run S missed one row, the in-situ
+spread of the mirror ratio, at 3.99% sigma/mean over 20 samples against 3%
+(section 7). Every other row of run S was met, apart from the wake-up
+stretch goal, which gates nothing, and its three planted faults were
+caught. The missed row has since been entered in ``signoff/pending``
+as unmet, so the next CI run of the project reads SIGNOFF OPEN, not PASS.
+Run C met every check.
 
 A figure marked *extracted* comes from a whole-macro bench. There the drawn
 monitor core is Magic's extraction, with parallel units merged and every wire
@@ -149,17 +168,39 @@ estimated wire loads, and the phase logic is co-simulated in Icarus. The
 buffer that receives STEP and those that drive the logic's outputs onto the
 analog are the kit's cells at transistor level. The controller's inputs
 (clock, reset, start, enable, code and trim bits) touch no analog block and
-reach the logic directly (Stimulator Macro Design Notes, section 10.5). A
-figure marked *schematic* comes from a block testbench on the leaf
-schematics. A figure marked *model* comes from the error model of section
-6, whose parameters are measured in the same run on the whole macro with
-the extracted core. Note that the sign-off table of run S labels every
-figure "schematic", whatever netlist its bench read. The whole-macro
-benches of that run read the extracted core.
+reach the logic directly (Stimulator Macro Design Notes, section 10.5). The
+pair decks run Gear integration at reltol=5e-5, and a STEP without a
+comparator decision fails its run, so no run is repeated (Stimulator Macro
+Design Notes, section 2.9). A figure marked *schematic* comes from a block
+testbench on the leaf schematics. A figure marked *model* comes from the
+error model of section 6, whose parameters are measured in the same run on
+the whole macro with the extracted core. Note that the sign-off table of
+run S labels every figure "schematic", whatever netlist its bench read. The
+whole-macro benches of that run read the extracted core.
 
 The balance, linearity and function rows are run at trim code 16
 (mid-code). The accuracy row is run at the code that the trim search finds
 (section 6).
+
+The items of ``signoff/pending`` are given in the following table. An item
+whose reason starts with "tool:" is a check that the sign-off does not make,
+and an own check stands in for it.
+
+============================  ======================================================
+Item                          Status
+============================  ======================================================
+capm_10                       tool: capm.10 is not in the sign-off's DRC decks.
+                              ``layout/check_capm.py`` stands in (section 9).
+antenna_ratio                 tool: the sign-off runs no antenna rules. Magic's
+                              antenna check through ``layout/check_antenna.py``
+                              stands in (section 9).
+comparator_delay_mismatch     Unmet over mismatch, not attempted. The delay is
+                              judged at nominal devices only (section 5.3).
+mirror_ratio_spread_insitu    Unmet, 3.99% against 3% in run S, not attempted
+                              yet (section 7).
+signoff_time                  Unmet, 33.7 minutes of ``make test`` against the
+                              30-minute aim of the sign-off, not attempted yet.
+============================  ======================================================
 
 5.2 Specification
 -----------------
@@ -194,63 +235,63 @@ its worst figure over the corners at which the specification asks for it.
      - extracted
    * - Balance, code 7, abs(Q_cathodic - Q_anodic)
      - at most 0.2
-     - 0.0272
+     - 0.0238
      - nC
-     - ff_hot
+     - ss_cold
      - S
      - extracted
    * - Balance, stretch goal
      - at most 0.1
-     - 0.0272, met
+     - 0.0238, met
      - nC
-     - ff_hot
+     - ss_cold
      - S
      - extracted
    * - Accuracy, code 7 after trim against 16 nC
      - -5 to 5
-     - -2.241
+     - 0.497
      - %
-     - ss_cold
+     - tt
      - S
      - extracted
    * - Accuracy over the mismatch run, after production trim
      - -5 to 5
-     - -1.602
+     - -1.664
      - %
      - tt, 20 samples
      - S
      - model
    * - Spread of code-7 charge before trim, over the mismatch run
      - reported
-     - 2.16, sigma/mean
+     - 3.91, sigma/mean
      - %
      - tt, 20 samples
      - S
      - model
    * - Linearity, INL over codes 1, 2, 4, 7, endpoint fit
      - at most 0.25
-     - 0.0022
+     - 0.0025
      - step
      - ss_cold
      - S
      - extracted
    * - Wake-up, EN_MON to mirror within 2% and comparator ready
      - at most 10
-     - 9.324
+     - 5.418
      - us
-     - ss_cold
+     - tt
      - S
      - extracted
    * - Wake-up, stretch goal
      - at most 2
-     - 9.324, missed at every corner
+     - 5.418, missed at every corner
      - us
-     - ss_cold
+     - tt
      - S
      - extracted
    * - Core current, 50 Hz cycle at code 7
      - at most 200
-     - 137.5
+     - 177.7
      - nA
      - tt
      - S
@@ -264,9 +305,9 @@ its worst figure over the corners at which the specification asks for it.
      - extracted
    * - Model against transistors, code-7 charge, worse phase
      - at most 3
-     - 0.426
+     - 0.394
      - %
-     - tt
+     - ff_hot
      - S
      - model against extracted
    * - Logic bench, failed checks (20 cases)
@@ -311,28 +352,28 @@ that vary with the corner.
 ====================================  ========  ========  ========  =====
 Row                                   tt        ss_cold   ff_hot    Unit
 ====================================  ========  ========  ========  =====
-Balance, code 7                       0.0038    0.0114    0.0272    nC
-Accuracy after trim                   1.578     -2.241    1.080     %
-Linearity                             0.0018    0.0022    0.0020    step
-Wake-up                               5.492     9.324     5.742     us
-Model against transistors             0.426     0.378     0.384     %
+Balance, code 7                       0.0109    0.0238    0.0152    nC
+Accuracy after trim                   0.497     0.149     0.450     %
+Linearity                             0.0019    0.0025    0.0023    step
+Wake-up                               5.418     4.149     4.386     us
+Model against transistors             0.349     0.183     0.394     %
 ====================================  ========  ========  ========  =====
 
-The core current of 137.5 nA holds 60.5 nA of analog current from VDD over
+The core current of 177.7 nA holds 100.7 nA of analog current from VDD over
 the cycle, 50.0 nA of bias input and 27.0 nA of logic. The logic figure is
 OpenSTA's 48.6 nW for the synthesized phase logic with the activity of one
 50 Hz cycle, divided by the library voltage of 1.8 V. Between pairs the
-analog part draws 52.6 nA from VDD, of which 50 nA is the bias input.
+analog part draws 82.9 nA from VDD. Of that, 50 nA is the bias input and
+about 31 nA is the keep current of the stage-2 array, which flows at all
+times.
 
-The accuracy at ss_cold has the least margin, and most of that error is the
-trim step. At 27 C code 11 gives 2.0% less than 16 nC and code 12 gives
-2.0% more, and holding code 11 at 0 C, 3.5 V storage and 1.45 V lowers the
-charge by a further 0.2%. At ff_hot the code found at 27 C gives 0.5% more
-charge at 70 C and 4.5 V storage, where the earlier circuit gave 3.1%. The
-difference is the comparator's loads, now w=1 l=8 in place of w=0.5 l=16,
-which keep its input pair in saturation with V_m just reset at 70 C and so
-remove the rise of the code-7 charge with temperature (Stimulator Macro
-Design Notes, section 5.10).
+The accuracy at each corner is set mostly by the trim step. At tt code 15
+gives 0.5% more than 16 nC and code 14 gives 2.8% less. At ss_cold code 11
+gives 0.2% more at 27 C, and holding it at 0 C, 3.5 V storage and 1.45 V
+lowers the charge by 0.1%. At ff_hot code 20 gives 1.1% less at 27 C, and
+holding it at 70 C, 4.5 V storage and 1.65 V raises the charge by 1.6%. The
+run does not separate the parts of that rise due to temperature and to the
+supplies, and its cause was not analysed.
 
 5.3 Protection and Blocks
 -------------------------
@@ -352,9 +393,23 @@ The project's own rows on the whole macro are given in the following table.
      - Source
    * - Trim code to the nearer end of the range
      - at least 8
-     - 10
+     - 11
      - codes
-     - ff_hot
+     - ss_cold, ff_hot
+     - S
+     - extracted
+   * - Wake-up over the mismatch run, every sample
+     - at most 5
+     - 4.594
+     - us
+     - ss_cold, 20 samples
+     - S
+     - extracted
+   * - Wake-up over the mismatch run, every sample
+     - at most 5
+     - 4.739
+     - us
+     - ff_hot, 20 samples
      - S
      - extracted
    * - Open electrode (1 GOhm): FAULT set
@@ -394,28 +449,32 @@ The project's own rows on the whole macro are given in the following table.
      - extracted
    * - Power-up, VDD late, storage late, and both from cold: electrode charge
      - at most 2.29
-     - 1.25e-9
+     - 1.14e-9
      - nC
      - ss_cold
      - S
      - extracted
    * - Power-up, VDD late: peak storage current
      - at most 1000
-     - 60.9
+     - 60.3
      - nA
      - tt
      - S
      - extracted
    * - Charge of one step at code 16 and 30 uA, core alone, before trim
      - -25 to 25
-     - 17.0
+     - 19.2
      - %
      - ss_cold
      - C
      - extracted, full
 
-The VDD-late peak at ff_hot is 1.31 nA. Both N switches are on in
-REST and one is on in a phase, so a loss of VDD leaves those N shifters
+Over the 20 mismatch samples the wake-up read 3.972 to 4.594 us at ss_cold
+and 4.189 to 4.739 us at ff_hot, and sample 18 was the slowest at both
+corners. The start state of these samples is given in section 5.4.
+
+The VDD-late peak at ff_hot is 1.32 nA. Both N switches are on in REST
+and one is on in a phase, so a loss of VDD leaves those N shifters
 set. When VDD returns, each input overrides its latch with up to 17 uA from
 the storage for about 2 us at ff_hot, with no leg conducting, a case that
 no row covers yet (Stimulator Macro Design Notes, section 6.7).
@@ -426,24 +485,31 @@ leaf schematics.
 ==========================================  =================  ========  =====  =======
 Row                                         Limit              Worst     Unit   At
 ==========================================  =================  ========  =====  =======
-Mirror ratio at 35 uA                       15,809 to 17,473   16,456           ff_hot
+Mirror ratio at 35 uA                       15,809 to 17,473   16,431           ff_hot
 Electrode current through the tail diode    at least 23        23.68     uA     ss_cold
 Bridge on-resistance, high side             at most 1000       522       Ohm    ss_cold
 Bridge on-resistance, low side              at most 1000       504       Ohm    ss_cold
-Comparator delay, 2.5 mV/us                 at most 1.5        0.994     us     ss_cold
-Comparator delay, 10 mV/us                  at most 1.5        0.656     us     ss_cold
-Crossing to ready, 2.5 mV/us                at most 2.5        1.570     us     ss_cold
-Crossing to ready, 10 mV/us                 at most 2.5        1.239     us     ss_cold
+Comparator delay, 2.5 mV/us                 at most 1.5        1.004     us     ss_cold
+Comparator delay, 10 mV/us                  at most 1.5        0.663     us     ss_cold
+Crossing to ready, 2.5 mV/us                at most 2.5        1.581     us     ss_cold
+Crossing to ready, 10 mV/us                 at most 2.5        1.246     us     ss_cold
 One-shot pulse, 2.5 mV/us                   0.3 to 1           0.414     us     ff_hot
 One-shot pulse, 10 mV/us                    0.3 to 1           0.414     us     ff_hot
-Trim reach, code 0 against code 16          at most -40        -57.5     %      ff_hot
-Trim reach, code 31 against code 16         at least 40        53.8      %      ff_hot
+Trim reach, code 0 against code 16          at most -40        -57.4     %      ff_hot
+Trim reach, code 31 against code 16         at least 40        53.6      %      ff_hot
 V_m after a reset pulse                     -1.5 to 1.5        -1.26     mV     ff_hot
 Reset switch leakage                        at most 0.01       0.0013    nA     ff_hot
 V_m discharge                               at most 0.1        0.0095    us     ss_cold
 Level-shifter delay, slowest edge           at most 0.2        0.0080    us     ss_cold
 Level-shifter static storage current        at most 0.75       0.019     nA     ff_hot
 ==========================================  =================  ========  =====  =======
+
+The comparator delay rows are judged at nominal devices. The bench reads
+the delay from V_m crossing VREF, so over mismatch each sample's offset adds
+about 0.4 us a millivolt at 2.5 mV/us. Over samples 1 to 8 on the schematic
+it read up to 3.01 us (run of 2026-12-21 12:22, outside CI, Stimulator
+Macro Design Notes, section 6.9), and the item stands as unmet in
+``signoff/pending``.
 
 5.4 Waveforms
 -------------
@@ -454,20 +520,18 @@ Level-shifter static storage current        at most 0.75       0.019     nA     
    Phase charge against Q_STIM at trim code 16. The line joins codes 0 to 7
    at tt, and the points give codes 1, 2, 4 and 7 at each corner, filled for
    the cathodic phase and open for the anodic one. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 19:38 UTC).
 
-At trim code 16 the code-7 charge ranges from 14.1 nC (ff_hot) to 18.8 nC
-(ss_cold), against 16.3 nC at tt. The trim removes this spread (section 6).
+At trim code 16 the code-7 charge ranges from 14.4 nC (ff_hot) to 19.2 nC
+(ss_cold), against 16.6 nC at tt. The trim removes this spread (section 6).
 
 .. figure:: pair_code2.png
    :width: 700px
 
    V_m (top) and the electrode current, (V(E1) - V(E2)) / 100 kOhm (bottom),
    over a code-2 pair at tt and trim code 16. EN_MON is high in the shaded
-   intervals, and the dashed lines mark STEP. The pair is the bench's rerun
-   at a 125 ns step limit, which it keeps after a solver jump of the
-   one-shot latch in the first run. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
+   intervals, and the dashed lines mark STEP. Extracted core, run S
+   (``signoff/stimulator.toml``, 2026-12-21 19:38 UTC).
 
 .. figure:: wakeup.png
    :width: 700px
@@ -477,10 +541,30 @@ At trim code 16 the code-7 charge ranges from 14.1 nC (ff_hot) to 18.8 nC
    from rest (solid) and from interphase (dashed). The dotted lines are each
    corner's tolerance, U_T ln 1.02 (0.47 to 0.59 mV), which moves a
    weak-inversion current by 2%. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 19:38 UTC).
 
-The stage-2 gate sets the wake-up at every corner. The comparator bias
-settles within 4.3 us.
+The stage-2 gate sets the wake-up at tt (5.418 us from rest), and the
+comparator bias sets it at ss_cold and ff_hot (4.149 and 4.386 us). The
+start state of the stage-2 gate and the settling times at nominal devices
+are given in the following table. The start error is the gate's held level
+0.1 us before a phase against its final value in that phase, and the held
+difference is the level before the anodic phase less the level before the
+cathodic one. All figures are from run S on the extracted core.
+
+=======================================  =============  =============  =============  =====
+Quantity                                 tt             ss_cold        ff_hot         Unit
+=======================================  =============  =============  =============  =====
+Start error, from rest / interphase      92.0 / 91.4    77.4 / 76.5    97.7 / 97.3    mV
+Held difference                          -0.29          -0.31          -0.11          mV
+Gate settled, from rest / interphase     5.42 / 5.38    3.94 / 4.01    3.92 / 3.89    us
+Bias settled, from rest / interphase     4.03 / 4.06    4.06 / 4.15    4.39 / 4.39    us
+Tolerance, U_T ln 1.02                   0.512          0.466          0.586          mV
+=======================================  =============  =============  =============  =====
+
+The boost removes the start error of 77 to 98 mV within each wake-up. Over
+the 20 mismatch samples of section 5.3 the start error from rest read 74.6
+to 82.3 mV at ss_cold and 95.3 to 102.3 mV at ff_hot, and the held
+difference -0.42 to -0.23 mV and -0.20 to -0.08 mV.
 
 6. Trim Procedure
 =================
@@ -498,18 +582,19 @@ VDD 1.55 V, and then held at every condition. The procedure is as follows:
 
 A higher code adds capacitance to V_m and therefore charge, about 3% a code
 near mid-range. The transistor bench reaches the same code as this search in
-two or three rounds of runs, starting from the charge at code 16. The search
-results are given in the following table.
+two or three rounds of runs, starting from the charge at code 16, and took
+two rounds at every corner of run S. The search results are given in the
+following table.
 
 =======================================  ========  ========  ========  =====
 Quantity                                 tt        ss_cold   ff_hot    Unit
 =======================================  ========  ========  ========  =====
-Code-7 charge at code 16, 27 C           16.25     18.84     13.96     nC
-Code found                               16        11        21
-Charge at the code found, 27 C           16.25     15.68     16.10     nC
-Code-7 charge held at the corner         16.25     15.65     16.17     nC
-Error held at the corner, worse phase    1.58      -2.24     1.08      %
-Codes to the nearer end of the range     15        11        10
+Code-7 charge at code 16, 27 C           16.60     19.20     14.12     nC
+Code found                               15        11        20
+Charge at the code found, 27 C           16.08     16.04     15.82     nC
+Code-7 charge held at the corner         16.08     16.02     16.07     nC
+Error held at the corner, worse phase    0.50      0.15      0.45      %
+Codes to the nearer end of the range     15        11        11
 =======================================  ========  ========  ========  =====
 
 All figures are from the extracted core in run S. The search ran on each
@@ -522,7 +607,7 @@ corner's own supplies and temperature.
    Code-7 cathodic charge at each trim code that the search ran, at 27 C,
    4.3 V and 1.55 V with each corner's process and passives. Squares mark
    the code chosen, and the band is 16 nC within 5%. Extracted core, run S
-   (``signoff/stimulator.toml``, 2026-12-21 07:57 UTC).
+   (``signoff/stimulator.toml``, 2026-12-21 19:38 UTC).
 
 6.1 Error Model
 ---------------
@@ -543,21 +628,21 @@ with a transistor code-7 pair at that trim are given in the following table.
 =======================================  ========  ========  ========  =====
 Quantity                                 tt        ss_cold   ff_hot    Unit
 =======================================  ========  ========  ========  =====
-Code found on the model                  16        12        21
-Model, cathodic / anodic                 16.20 /   16.26 /   16.11 /   nC
-                                         16.18     16.23     16.09
-Transistors, cathodic / anodic           16.25 /   16.30 /   16.17 /   nC
-                                         16.25     16.29     16.14
-Agreement, worse phase                   0.426     0.378     0.384     %
-Noise on V_m, reset / comparator         170 / 62  152 / 59  196 / 63  uV
-Random charge a phase, estimate          3.2       2.9       3.6       pC
+Code found on the model                  15        11        21
+Model, cathodic / anodic                 16.04 /   16.01 /   16.44 /   nC
+                                         16.01     15.98     16.41
+Transistors, cathodic / anodic           16.08 /   16.02 /   16.50 /   nC
+                                         16.07     16.01     16.48
+Agreement, worse phase                   0.349     0.183     0.394     %
+Noise on V_m, reset / comparator         170 / 62  152 / 60  196 / 63  uV
+Random charge a phase, estimate          3.1       2.8       3.7       pC
 =======================================  ========  ========  ========  =====
 
 The model's search finds the code of the transistor search at tt and
-ff_hot. At ss_cold codes 11 and 12 lie almost equally far from 16 nC, 0.32
-and 0.33 nC on the transistors and 0.34 and 0.29 nC on the model, so the
-model keeps code 12 where the transistors keep 11, and the transistor pair
-of this table runs at code 12.
+ss_cold. At ff_hot codes 20 and 21 lie almost equally far from 16 nC, 0.18
+and 0.25 nC on the transistors and 0.23 and 0.19 nC on the model, so the
+model keeps code 21 where the transistors keep 20, and the transistor pair
+of this table runs at code 21.
 
 7. Mismatch
 ===========
@@ -569,14 +654,22 @@ rows use the 20 samples of the error model, each measured on the whole
 macro with the extracted core, where every merged array draws the mismatch
 of its units.
 
-=======================================  ============  ========  ===========================
-Row                                      Limit         Figure    Source
-=======================================  ============  ========  ===========================
-Mirror ratio spread, sigma/mean          at most 3%    2.49%     schematic, 30 samples
-Comparator trip point, sigma             at most 3 mV  1.76 mV   schematic, 30 samples
-Mirror ratio spread, sigma/mean          at most 3%    2.30%     extracted in situ, 20 samples
-Comparator trip level, sigma             at most 3 mV  1.47 mV   extracted in situ, 20 samples
-=======================================  ============  ========  ===========================
+=======================================  ============  ==============  ===========================
+Row                                      Limit         Figure          Source
+=======================================  ============  ==============  ===========================
+Mirror ratio spread, sigma/mean          at most 3%    2.48%           schematic, 30 samples
+Comparator trip point, sigma             at most 3 mV  1.68 mV         schematic, 30 samples
+Mirror ratio spread, sigma/mean          at most 3%    3.99%, missed   extracted in situ, 20 samples
+Comparator trip level, sigma             at most 3 mV  1.87 mV         extracted in situ, 20 samples
+=======================================  ============  ==============  ===========================
+
+The in-situ mirror row was missed in run S, at 3.99% against 3%, and it is
+the row that fails the run. It stands as unmet in ``signoff/pending`` and
+has not been worked on yet. The same circuit read 2.44% on the draw of
+commit 0b2924c, whose netlist held six more devices, so its samples were
+other chips. The mirror's block bench reads 2.48% over 30 samples against
+the same 3%. The spread of the code-7 charge before trim (3.91%) is close to
+the in-situ spread of the mirror.
 
 The production trim of section 6 runs on the model of each sample. The
 results over the mismatch run are given in the following table, all from
@@ -585,11 +678,11 @@ run S and the model.
 ==============================================  ==========  ========================
 Quantity                                        Limit       Figure
 ==============================================  ==========  ========================
-Code-7 charge before trim, sigma/mean (tt)      reported    2.16%
-Error after trim, held at tt (20 samples)       -5 to 5%    -1.602 to +1.564%
-Error after trim at ss_cold process (5)         -5 to 5%    -1.955 to +1.414%
-Error after trim at ff_hot process (5)          -5 to 5%    -1.398 to +0.498%
-Codes to the nearer end, ss_cold / ff_hot       at least 3  11 / 9
+Code-7 charge before trim, sigma/mean (tt)      reported    3.91%
+Error after trim, held at tt (20 samples)       -5 to 5%    -1.664 to +1.500%
+Error after trim at ss_cold process (5)         -5 to 5%    -2.132 to +1.420%
+Error after trim at ff_hot process (5)          -5 to 5%    -1.201 to +1.299%
+Codes to the nearer end, ss_cold / ff_hot       at least 3  9 / 8
 ==============================================  ==========  ========================
 
 .. figure:: mismatch.png
@@ -597,13 +690,16 @@ Codes to the nearer end, ss_cold / ff_hot       at least 3  11 / 9
 
    Code-7 charge against 16 nC over the 20 mismatch samples at tt, at trim
    code 16 (left) and after the production trim on each sample's model
-   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 07:57
+   (right). Model, run S (``signoff/stimulator.toml``, 2026-12-21 19:38
    UTC).
 
-The trim is found at 27 C and then held. Over the same 20 samples, each
-characterised in situ at 0 C and 70 C at 4.3 V and 1.55 V, the model gave
-the errors in the following table (``make records``, 2026-12-21 07:29 UTC,
-commit 24c540a, outside CI).
+The trim is found at 27 C and then held. The held trim over the mismatch
+run was last measured by ``make records`` (2026-12-21 07:29 UTC, commit
+24c540a, outside CI), before the stage-2 gate of section 1, the trim
+switches and tie-downs of section 9 and the comparator's dummy gates. It
+was not rerun on the current design, whose samples are other chips. On that
+earlier design the model gave the errors in the following table for 20
+samples, each characterised in situ at 0 C and 70 C at 4.3 V and 1.55 V.
 
 ================================  ==========  ==================
 Quantity                          Limit       Figure
@@ -612,18 +708,21 @@ Error held at 0 C (20 samples)    -5 to 5%    -1.64 to +1.44%
 Error held at 70 C (20 samples)   -5 to 5%    -1.39 to +1.89%
 ================================  ==========  ==================
 
-On the earlier circuit, with comparator loads of w=0.5 l=16, the code-7
+On a still earlier circuit, with comparator loads of w=0.5 l=16, the code-7
 charge rose 3.4 to 5.6% from 27 C to 70 C and six of the 20 samples missed
 the limit at 70 C. The rise came from the comparator's input pair, which sat
-in triode just after each reset at 70 C, and the loads of section 5.2
-remove it (Stimulator Macro Design Notes, section 5.10).
+in triode just after each reset at 70 C. The present loads of w=1 l=8 keep
+the pair in saturation, and removed the rise on commit 24c540a (Stimulator
+Macro Design Notes, section 5.10).
 
 A seed draws a different chip on another netlist, so a sample is only
-compared with itself on the same netlist. The worst sample at tt, seed 11 at
--1.602% on the model, was rerun on transistors in the same configuration
-(``make worst-sample``, 2026-12-21 07:38 UTC, commit 24c540a, outside CI).
-It printed the same mirror ratio and comparator offset, chose the same code
-16, and gave -1.240%.
+compared with itself on the same netlist. The worst sample at tt in run S,
+seed 9 at -1.664% on the model (code 15, ratio 16,253, offset 1.95 mV), was
+not rerun on transistors. On the earlier design of commit 24c540a the worst
+sample, seed 11 at -1.602% on the model, was rerun on transistors in the
+same configuration (``make worst-sample``, 2026-12-21 07:38 UTC, outside
+CI). It printed the same mirror ratio and comparator offset, chose the same
+code 16, and gave -1.240%.
 
 8. Logic Timing
 ===============
@@ -650,10 +749,10 @@ for the whole pair. A code of 0 gives no pulse.
 
 A phase ends asynchronously. The step counter runs on STEP, and its
 registered terminal flag removes the active switches directly. In the code-2
-pair of section 5.4 the electrode current stopped 0.02 us after the last
-STEP of each phase. The phase logic sees the flag through two registers, so
-the bridge stays off for 12 to 13 cycles between the phases (85 us in that
-pair).
+pair of section 5.4 the electrode current fell below 1 uA within 0.03 us of
+the last STEP of each phase. The phase logic sees the flag through two
+registers, so the bridge stays off for 12 to 13 cycles between the phases
+(82 us in that pair).
 
 The step watchdog ends a phase when no STEP arrives for 45 cycles (300 us)
 in the cathodic phase or 90 cycles (600 us) in the anodic one, which runs
@@ -693,44 +792,63 @@ Registers, of them behind the clock gate                41, 30
 =========
 
 The monitor core (mirror chain with the tail diode, trim array, reset switch
-and comparator, with V_m inside) is one drawn cell of 298.2 x 188.5 um
-(56,210 um^2). The mirror chain is placed on the left, the trim array in the
+and comparator, with V_m inside) is one drawn cell of 312.8 x 219.1 um
+(68,537 um^2). The mirror chain is placed on the left, the trim array in the
 middle and the comparator on the right. The stage-1 output unit sits at the
-centre of the tail-diode units and the stage-2 output units at the centre of
-their array, each array edged with dummies. The comparator's input pair
-and loads are interleaved ABBA, and every trim unit has its own bottom-plate
-switch under its plate. The H-bridge, level shifters, one-shot and phase
-logic are not drawn.
+centre of the tail-diode units, and each array is edged with dummies. The
+stage-2 output island sits at the centre of its array and has five fingers,
+the three output units between two dummies on PARK, so every output finger
+has a gate on each side as in the array. V_m leaves the output drain across
+the lower rows of the stage-2 array, runs below the array and rises beside
+it to the edge of the mirror module. The boost amplifier, its switches and
+timer are placed in rows of their own in the mirror module, with the 3 pF
+compensation capacitor to their right.
+
+The comparator's input pair and loads are interleaved ABBA, with a dummy
+gate at each end of the pair's diffusion. Each trim switch stands beside its
+own plate, and the rails and gate tracks run below each row, so no MIM
+plate has nwell, diffusion, tap, poly, li1 or met1 under it (capm.10). Every
+trim gate track and RESET ends in an n+ antenna tie-down (0.45 um square),
+drawn without a diode marker, so it extracts as wiring. The H-bridge, level
+shifters, one-shot and phase logic are not drawn.
 
 .. figure:: monitor_core.png
    :width: 700px
 
    The drawn monitor core, rendered from its GDS.
 
-The checks of the core are given in the following table, all from run C.
+The checks of the core are given in the following table. The first five
+come from run C. The sign-off's decks code neither capm.10 nor the antenna
+rules, so the last two come from ``make layout-rules`` in the same
+``make test``, and each stands in for an item of ``signoff/pending``.
 
-=====================================  ===================================
-Check                                  Result
-=====================================  ===================================
-DRC, the kit's KLayout deck and Magic  no violation
-LVS, Magic and Netgen                  141 devices and 13 ports match
-Extracted wiring                       3,988 fF, capacitance only
-Planted layout fault (TRIM gate via)   caught by LVS
-=====================================  ===================================
+=========================================  ======================================
+Check                                      Result
+=========================================  ======================================
+DRC, the kit's KLayout deck and Magic      no violation
+LVS, Magic and Netgen                      149 devices and 13 ports match
+Extracted wiring                           4,671 fF, capacitance only
+Planted layout fault (TRIM gate via)       caught by LVS
+Planted layout fault (switch under plate)  caught by the capm.10 check
+capm.10, ``layout/check_capm.py``          0 edges under 83 plates
+Antenna ratio 400, Magic's antenna check   no gate over the ratio
+=========================================  ======================================
 
 The whole-macro benches simulate the extraction with its parallel units
-merged and its shorted dummies dropped (about 150 devices, every wire
-capacitor kept). The core's own row in section 5.3 uses the full
-extraction.
+merged and its shorted dummies dropped (151 devices from Magic's 964, every
+wire capacitor kept). The core's own row in section 5.3 uses the full
+extraction. On that extraction V_m couples 4.62 fF to the mirror nets and
+1.72 fF to the comparator's TAIL (run C, tt).
 
 10. Design Review
 =================
 
-The plan was reviewed for failing cases before design work, and the first
-landing was reviewed with the plan for the drawn core. Each finding, with
-its failing case, severity, fix and covering run, is kept in the Stimulator
-Macro Design Review Record (section 2 for R1 to R11, section 3 for R12 to
-R23). The design failures met while building the macro, the corner
-crossings outside the sign-off corners (section 11) and the error model
-with its records (section 12) are kept in the Stimulator Macro Design
-Notes.
+The plan was reviewed for failing cases before design work, the first
+landing was reviewed with the plan for the drawn core, and the signed-off
+landing with the plan for the next steps. Each finding,
+with its failing case, severity, fix and covering run, is kept in the
+Stimulator Macro Design Review Record (section 2 for R1 to R11, section 3
+for R12 to R23, section 4 for R24 to R36). The design failures met while
+building the macro, the corner crossings outside the sign-off corners
+(section 11) and the error model with its records (section 12) are kept in
+the Stimulator Macro Design Notes.
