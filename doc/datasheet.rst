@@ -34,6 +34,7 @@ handed back to the diode connection.
 This follower is the macro's one feedback amplifier, and it is on only
 during that boost. No row of the sign-off judges the stability of its loop
 on its own, and its settling is seen only in the wake-up rows of section 5.
+Its stability stands in ``signoff/pending`` as not built.
 The comparator runs open loop and the mirrors are driven by the tail
 current. Every bias current is copied from the IBIAS input except the
 follower's tail, which is set by a PMOS with its gate on VSS, and no block
@@ -200,6 +201,8 @@ mirror_ratio_spread_insitu    Unmet, 3.99% against 3% in run S, not attempted
                               yet (section 7).
 signoff_time                  Unmet, 33.7 minutes of ``make test`` against the
                               30-minute aim of the sign-off, not attempted yet.
+boost_stability               Not built. The stage-2 boost follower is a feedback
+                              amplifier, and no bench shows its stability yet.
 ============================  ======================================================
 
 5.2 Specification

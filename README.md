@@ -149,11 +149,12 @@ TAIL. `make layout-rules` finds no capm.10 edge under the 83 MIM plates and
 no gate over the antenna ratio. `doc/datasheet.rst` gives every row with its
 source and run.
 
-`signoff/pending` holds five rows. Two start with 'tool:' and name the kit
+`signoff/pending` holds six rows. Two start with 'tool:' and name the kit
 rules that the sign-off's decks do not run (capm.10 and antenna ratios),
 with the own checks that stand in. Three are unmet and not attempted yet:
 the comparator delay over mismatch, the in-situ mirror spread on this draw,
-and the sign-off time (section 3).
+and the sign-off time (section 3). One is not built: the stability of the
+follower that boosts the stage-2 gate, which is a feedback amplifier.
 
 ## 3. Sign-off
 
