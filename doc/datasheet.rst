@@ -154,7 +154,9 @@ C      ``signoff/monitor_core.toml``                         2026-12-21 19:38  P
 
 Runs S and C ran side by side in ``make test`` on a clean clone of commit
 56843f7 with an empty HOME. ``make test`` started at 19:37 and took 33.7
-minutes on 8 cores (222 CPU minutes). Run S missed one row, the in-situ
+minutes on 8 cores (222 CPU minutes). The clean-clone CI run of commit
+3f76f63 later gave every figure of runs S and C unchanged, in 28.8 minutes.
+Run S missed one row, the in-situ
 spread of the mirror ratio, at 3.99% sigma/mean over 20 samples against 3%
 (section 7). Every other row of run S was met, apart from the wake-up
 stretch goal, which gates nothing, and its three planted faults were
@@ -199,8 +201,9 @@ comparator_delay_mismatch     Unmet over mismatch, not attempted. The delay is
                               judged at nominal devices only (section 5.3).
 mirror_ratio_spread_insitu    Unmet, 3.99% against 3% in run S, not attempted
                               yet (section 7).
-signoff_time                  Unmet, 33.7 minutes of ``make test`` against the
-                              30-minute aim of the sign-off, not attempted yet.
+signoff_time                  Unmet on one of two runs, 33.7 minutes of ``make
+                              test`` and 28.8 minutes of the CI run of commit
+                              3f76f63, against the 30-minute aim of the sign-off.
 boost_stability               Not built. The stage-2 boost follower is a feedback
                               amplifier, and no bench shows its stability yet.
 ============================  ======================================================

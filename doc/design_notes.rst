@@ -1096,7 +1096,13 @@ a load of about 20 on 8 cores, and a wake-up run took 1.0 CPU minutes at
 ss_cold there against 0.6 in a run of the bench alone, so ``make test`` now
 runs at most two pairs of a bench at once (``PAIR_JOBS=2``). That run also
 took 60 minutes, because the power-loss deck stalled (7.6). No bench was
-moved out of the sign-off, so the time stands in the pending list.
+moved out of the sign-off. The clean-clone CI run (``.ci/run``) of commit
+3f76f63, from 20:17 the same evening, ran the same simulations with the same
+figures in 28.8 minutes and 189 CPU minutes, the wake-up rows over mismatch
+taking 32.7 of them. The same work thus took 15% less CPU in the later run,
+as the machine's speed alone has moved a run before (10.6), so the aim is
+met with under 4% to spare on one run and missed on the other, and the time
+stands in the pending list.
 
 11. Corner Crossings
 ====================

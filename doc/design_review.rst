@@ -369,8 +369,10 @@ started on 2026-12-21 at 19:37 UTC.
      - The solver's CPU was measured on the trim bench at ss_cold first
        (1.10 times, design notes 2.9), and ``make test`` runs at most two
        pairs of a bench at once, because a load of about 20 on 8 cores
-       raised the CPU time of a run by up to 1.6 times. A clean-clone
-       ``make test`` of commit 56843f7 took 33.7 minutes and 222 CPU
-       minutes, of which the wake-up rows over mismatch took 44.5 (design
-       notes 10.7). Not met, and no bench was moved to a make target yet.
+       raised the CPU time of a run by up to 1.6 times. The clean-clone CI
+       run of commit 3f76f63 took 28.8 minutes and 189 CPU minutes, and a
+       clean-clone ``make test`` of commit 56843f7 took 33.7 minutes and 222
+       CPU minutes for the same simulations (design notes 10.7). The aim
+       is met on one of the two, and no bench was moved to a make target
+       yet.
      - Pending row ``signoff_time``, the README's CPU per bench.

@@ -188,12 +188,15 @@ instantiates `monitor_core` simulates its extraction, which Magic writes and
 `m=N mult=N`, so a merged group draws the mismatch of N units) and dropping
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
-The whole sign-off no longer runs within its 30-minute aim. `make test` on
-a clean clone of commit 56843f7 took 33.7 minutes on 8 cores (222 CPU
-minutes), where the clean-clone CI runs of commit d43a2a9 and c50a35e had
-taken 19.7 and 27.8 minutes (136 and 191 CPU minutes). The wake-up rows over
-mismatch added 44.5 CPU minutes, and the time stands in `signoff/pending`
-(`doc/design_notes.rst`, section 10.7). `make test` runs at most two pairs of
+The whole sign-off now runs at the edge of its 30-minute aim. The
+clean-clone CI run (`.ci/run`) of commit 3f76f63, started on 2026-12-21 at
+20:17 UTC, took 28.8 minutes on 8 cores (189 CPU minutes) and gave every
+figure of section 2 unchanged, while `make test` on a clean clone of commit
+56843f7 took 33.7 minutes (222 CPU minutes) for the same simulations. The
+CI runs of commit d43a2a9 and c50a35e had taken 19.7 and 27.8 minutes (136
+and 191 CPU minutes). The wake-up rows over mismatch added 32.7 to 44.5 CPU
+minutes, and the time stands in `signoff/pending` (`doc/design_notes.rst`,
+section 10.7). `make test` runs at most two pairs of
 a bench at once (`PAIR_JOBS=2`, which the caller may override), because with
 every pair started at once the load reached about 20 on 8 cores and a run
 took up to 1.6 times its CPU. The pair decks run at a tolerance under which
@@ -275,7 +278,8 @@ beside the held pair at the predicted code.
 The table gives each bench with its CPU time on the extracted core, summed
 over its corners and samples. For the command benches it is the CPU time that
 each bench prints (of its ngspice runs, or of the logic tools for `logic`,
-`logic_reset` and `flow`), from the clean-clone `make test` of section 2. For
+`logic_reset` and `flow`), from the clean-clone CI run of commit 3f76f63 of
+section 3, which ran the same simulations as the run of section 2. For
 the decks it is the user time of `signoff sim signoff/stimulator.toml BENCH
 -j 1` over the bench's corners, measured on 2026-12-20 on an earlier circuit,
 except `power_loss`, which took about 0.5 minutes a corner in `signoff sim`
@@ -283,17 +287,17 @@ on 2026-12-21 after the change of `doc/design_notes.rst`, section 7.6.
 
 | Bench              | Kind    | Corners, samples | Content                                           | CPU, all corners |
 |--------------------|---------|------------------|---------------------------------------------------|------------------|
-| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 17.3 min |
-| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 27.4 min (ss_cold 9.9) |
-| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 27.4 min (ss_cold 9.3) |
-| `wakeup`           | command | every, and 20 samples at ss_cold and ff_hot | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final, start error and held level of both phases | 45.7 min (samples 44.5) |
-| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 4.2 min |
-| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 2.4 min |
-| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 18.6 min |
-| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 30.2 min |
-| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 14.9 min |
+| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 15.5 min |
+| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 26.2 min (ss_cold 9.4) |
+| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 25.5 min (ss_cold 8.9) |
+| `wakeup`           | command | every, and 20 samples at ss_cold and ff_hot | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final, start error and held level of both phases | 35.1 min (samples 32.7) |
+| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 3.2 min |
+| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 1.6 min |
+| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 14.9 min |
+| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 26.2 min |
+| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 11.5 min |
 | `logic`, `logic_reset` | command | none       | self-checking RTL bench (20 cases), Icarus reset test | under 0.1 min |
-| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 5.1 min |
+| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 4.5 min |
 | `leakage`          | deck    | ff_hot           | bridge at rest, storage current                   | 0.3 min |
 | `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | about 1.5 min |
 | `power_up`         | deck    | every            | VDD late, storage late, and both from cold        | 2.9 min |
@@ -312,8 +316,9 @@ on 2026-12-21 after the change of `doc/design_notes.rst`, section 7.6.
 - `doc/datasheet.rst`: the macro's datasheet, with every row of the
   specification, its figure, source and run, and the plots drawn by
   `doc/plots.py` from a sign-off run (`make plots`).
-- `doc/design_review.rst`: the reviews of the plan and of the first landing,
-  with the failing case, fix and covering run of each finding.
+- `doc/design_review.rst`: the reviews of the plan, of the first landing and
+  of the signed-off landing, with the failing case, fix and covering run of
+  each finding.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix,
   the corner crossings and the model's records.
 - `doc/monitor_core.png`: the drawn core, rendered from the GDS by
