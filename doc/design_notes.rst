@@ -581,7 +581,12 @@ draw other chips. On that draw the samples spread from 15,367 to 17,860
 with no single outlier, and the spread of the code-7 charge before trim
 rose with it, from 2.20% to 3.91% between the two runs. The mirror's own bench reads 2.48% over
 30 samples on the schematic. The output island of three w=2 l=5 units in
-weak inversion is expected to take most of it. The row stands in the
+weak inversion is expected to take most of it. Note that ``model_mc`` reads
+the ratio as tail charge over output charge while V_m of the first step of a
+phase rises from 0.05 to 0.30 V, from about 11 us into the phase at 30 uA,
+where the gate's slow tail after the boost (design notes 4.9) has not fully
+settled, while the block bench reads it in steady state. Whether that tail
+adds to the spread was not checked. The row stands in the
 pending list, and a larger output island and array, or a stage-2 current
 further from weak inversion, is not attempted yet.
 
