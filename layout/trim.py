@@ -48,9 +48,9 @@ TRACK_ROOM  = 4             # tracks that fit between the rows of plates
 # stalls on the kit's pw2nd_05v5 model once a track sits 0.1 V below VSS
 # after a VDD loss, and Magic's antenna check counts any diffusion outside a
 # transistor as a tie-down.
-DIODE       = 450           # diffusion side
-DIODE_Y     = -1630         # clear of the rail, between the tracks
-DIODE_X     = 400           # left of the bit's own bus
+TIE       = 450           # diffusion side
+TIE_Y     = -1630         # clear of the rail, between the tracks
+TIE_X     = 400           # left of the bit's own bus
 
 # ---------------------------------------------------------------------------
 # Buses, reset switch and margins
@@ -60,7 +60,7 @@ BUS_OFFSET  = 2000          # first bus line beyond the array's last capm
 BUS_PITCH   = 800
 BUS_WIDTH   = 400
 SPINE_SPACE = 1800          # reset drain left of the array, clear of capm.11
-RESET_DIODE = 700           # gate pad to the tie-down centre
+RESET_TIE = 700           # gate pad to the tie-down centre
 MARGIN      = 2000
 
 NETS = ["VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
@@ -180,7 +180,7 @@ def tie_source(drawing, source, rail_edge):
 def tie_down(drawing, x, y, implant=True):
     """n+ antenna tie-down centred at (x, y), reached on m1. A row of them
     closer than the nsdm spacing draws one implant strip instead."""
-    half = DIODE // 2
+    half = TIE // 2
     drawing.box("diff", x - half, y - half, x + half, y + half)
     if implant:
         drawing.box("nsdm", x - half - 125, y - half - 125, x + half + 125, y + half + 125)
@@ -262,16 +262,16 @@ def draw(layout, fixed=FIXED_UNITS):
                         bus[net] + 185, track_y + TRACK_WIDTH // 2)
             via2(drawing, bus[net], track_y)
             top_track[net] = track_y
-            diode_x = bus[net] - DIODE_X
-            tie_down(drawing, diode_x, y + DIODE_Y, implant=False)
-            drawing.box("m1", diode_x - 85, min(track_y, y + DIODE_Y),
-                        diode_x + 85, max(track_y, y + DIODE_Y))
-            via1(drawing, diode_x, track_y)
+            tie_x = bus[net] - TIE_X
+            tie_down(drawing, tie_x, y + TIE_Y, implant=False)
+            drawing.box("m1", tie_x - 85, min(track_y, y + TIE_Y),
+                        tie_x + 85, max(track_y, y + TIE_Y))
+            via1(drawing, tie_x, track_y)
         if tracks:
-            ends = [bus[net] - DIODE_X for net in tracks]
-            reach = DIODE // 2 + 125
-            drawing.box("nsdm", min(ends) - reach, y + DIODE_Y - reach, max(ends) + reach,
-                        y + DIODE_Y + reach)
+            ends = [bus[net] - TIE_X for net in tracks]
+            reach = TIE // 2 + 125
+            drawing.box("nsdm", min(ends) - reach, y + TIE_Y - reach, max(ends) + reach,
+                        y + TIE_Y + reach)
     for net in NETS[1:]:
         wires.append((net, bus[net], top_track[net] + 165))
 
@@ -294,8 +294,8 @@ def draw(layout, fixed=FIXED_UNITS):
     stack(drawing, *centre(gate))
     wires.append(("RESET", *centre(gate)))
     gate_x = centre(gate)[0]
-    tie_down(drawing, gate_x, gate[1] - RESET_DIODE)
-    drawing.box("m1", gate_x - 85, gate[1] - RESET_DIODE, gate_x + 85, gate[1] + 10)
+    tie_down(drawing, gate_x, gate[1] - RESET_TIE)
+    drawing.box("m1", gate_x - 85, gate[1] - RESET_TIE, gate_x + 85, gate[1] + 10)
 
     # Substrate rails, tied to the VSS bus
     for row in range(rows):
