@@ -129,12 +129,13 @@ crossings: all
 	signoff sim crossings/crossings.toml mirror_chain hbridge level_shifter trim_capacitor \
 	  reset_switch step_loop codes --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings
 
-# Records too long for CI, from the model: transfer of codes 0 to 7 across
-# storage voltage, held trim across temperature, and the held trim at 0 C
-# and 70 C over the mismatch run. Results go to the design notes.
+# Records outside CI: transfer of codes 0 to 7 across storage voltage, held
+# trim across temperature and the held trim at 0 C and 70 C over the
+# mismatch run, from the model, and the first pair after a power-up with
+# START at once. Results go to the design notes and the datasheet.
 records: all
-	signoff sim records/records.toml transfer temperature --corner tt,ss_cold,ff_hot -j 8 \
-	  --out $(BUILD)/records
+	signoff sim records/records.toml transfer temperature first_pair_at_once \
+	  --corner tt,ss_cold,ff_hot -j 8 --out $(BUILD)/records
 	signoff sim records/records.toml model_mc_temperature --corner tt --samples 20 -j 8 \
 	  --out $(BUILD)/records_mc
 

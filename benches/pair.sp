@@ -19,26 +19,30 @@
 * Supplies and storage
 * ---------------------------------------------------------------------------
 
-VVDD     vdd_source 0     {vdd}
+* Steady from the start, or rising together from 0 V where a bench asks for
+* a power-up. In a power-up the charger holds the storage to the pump until
+* the ramp is over, and only RPUMP recharges it after that.
+VVDD     vdd_source 0     {{vdd_wave}}
 RVDD     vdd_source vdd   10
 CVDD     vdd 0            1n
 
 * 20 ms recharge time constant keeps the droop of a phase
-VPUMP    pump 0           {vstore}
+VPUMP    pump 0           {{pump_wave}}
 RPUMP    pump vstore      200k
 CSTORE   vstore 0         100n
+{{charger}}
 
 * ---------------------------------------------------------------------------
 * Electrode, reference and bias
 * ---------------------------------------------------------------------------
 
 RELECTRODE e1 e2          {{electrode_ohm}}
-VVREF    vref_source 0    0.34
+VVREF    vref_source 0    {{vref_wave}}
 RVREF    vref_source vref 10k
 
 * The bias source draws from the core supply, as in the mote
 VBIAS    vdd ibias_supply 0
-IBIAS    ibias_supply ibias 50n
+IBIAS    ibias_supply ibias {{bias_wave}}
 
 * ---------------------------------------------------------------------------
 * Clock and controls
@@ -48,10 +52,10 @@ IBIAS    ibias_supply ibias 50n
 VCLK     clk_source 0     pulse(0 {vdd} 0 5n 5n 3.32833u 6.66667u)
 RCLK     clk_source clk   1k
 
-* RST_N low from time zero, START at 10 us
-VRSTN    rstn_source 0    pwl(0 0 2u 0 2.005u {vdd})
+* RST_N low from time zero
+VRSTN    rstn_source 0    {{rstn_wave}}
 RRSTN    rstn_source rstn 1k
-VSTART   start_source 0   pwl(0 0 10u 0 10.005u {vdd} 25u {vdd} 25.005u 0)
+VSTART   start_source 0   {{start_wave}}
 RSTART   start_source start 1k
 VENABLE  enable 0         {vdd}
 

@@ -213,9 +213,59 @@ def check_logic_model(macro=MACRO, source=ROOT / "rtl" / "stim_fsm.sv"):
 # One stimulation pair
 # ---------------------------------------------------------------------------
 
-def pair_stop_us(code):
+@dataclass(frozen=True)
+class Timing:
+    """RST_N release, START and the supply ramp of a pair run, in us.
+
+    With no ramp the supplies, reference and bias are steady from time zero.
+    With one, they rise together from 0 V and reach their values at ramp_us.
+    """
+    rstn_us: float = 2.0
+    start_us: float = 10.0
+    ramp_us: float | None = None
+
+
+EDGE_US = 0.005
+START_HIGH_US = 15.0
+CHARGER_SIEMENS = 1.0
+CHARGER_RELEASE_US = 1.0
+
+
+def pair_stop_us(code, timing=Timing()):
     """Run length that covers a pair at the slowest legal step."""
-    return 40.0 + 2 * code * STEP_US_MAX + 120.0
+    return timing.start_us + 30.0 + 2 * code * STEP_US_MAX + 120.0
+
+
+def _rise(value, ramp_us):
+    return value if ramp_us is None else f"pwl(0 0 {ramp_us:g}u {value})"
+
+
+def timing_fields(timing):
+    """Source values of pair.sp for the supplies, RST_N and START."""
+    rstn, start, ramp = timing.rstn_us, timing.start_us, timing.ramp_us
+    if ramp is not None and not 0 < ramp < rstn < start:
+        raise SimulationError(f"ramp {ramp} us, RST_N {rstn} us and START {start} us "
+                              "are out of order")
+    if not 0 < rstn < start:
+        raise SimulationError(f"RST_N at {rstn} us and START at {start} us are out of order")
+    fields = {
+        "vdd_wave": _rise("{vdd}", ramp), "pump_wave": _rise("{vstore}", ramp),
+        "vref_wave": _rise("0.34", ramp), "bias_wave": _rise("50n", ramp),
+        "rstn_wave": f"pwl(0 0 {rstn:g}u 0 {rstn + EDGE_US:g}u {{vdd}})",
+        "start_wave": f"pwl(0 0 {start:g}u 0 {start + EDGE_US:g}u {{vdd}} "
+                      f"{start + START_HIGH_US:g}u {{vdd}} {start + START_HIGH_US + EDGE_US:g}u 0)",
+        "charger": "",
+    }
+    # The storage cannot follow a fast ramp through 200 kOhm, so a charger
+    # of 1 Ohm is let go over 0.5 us once the ramp is over. The last point
+    # of the table lies at 1 s, because ngspice carries the slope of the
+    # last segment on past the end of a table.
+    if ramp is not None:
+        release = ramp + CHARGER_RELEASE_US
+        fields["charger"] = (f"BCHARGE  pump vstore      i = (v(pump) - v(vstore)) * "
+                             f"pwl(time, 0, {CHARGER_SIEMENS:g}, {release * 1e-6:g}, "
+                             f"{CHARGER_SIEMENS:g}, {(release + 0.5) * 1e-6:g}, 0, 1, 0)")
+    return fields
 
 
 PAIR_DECK = ROOT / "benches" / "pair.sp"
@@ -232,32 +282,33 @@ def fill_deck(template, values):
     return FIELD.sub(lambda match: str(values[match.group(1)]), template)
 
 
-def stop_condition(until, vdd):
+def stop_condition(until, vdd, start_us=Timing.start_us):
     """Time, net, sense and level of the breakpoint that ends the run early.
 
     busy: the pair is over (BUSY low once START has had time to act).
     anodic: the cathodic phase and interphase are over (P1 turns on).
-    cathodic: the first phase is over (EN_MON, high from 40 us, low again).
+    cathodic: the first phase is over (EN_MON, high from 30 us after START,
+    low again).
     end: run to the bound.
     """
     level = f"{vdd / 2:.4f}"
     if until == "busy":
-        return 80, "busy", "<", level
+        return start_us + 70, "busy", "<", level
     if until == "anodic":
         return 0, "xdut.p1", ">", level
     if until == "cathodic":
-        return 60, "xdut.en_mon", "<", level
+        return start_us + 50, "xdut.en_mon", "<", level
     if until == "end":
         return None, "busy", "<", level
     raise ValueError(f"unknown stop condition {until}")
 
 
 def pair_deck(code, trim, conditions, stop_us, raw_name, circuit, until="busy", probes=(),
-              electrode_ohm=ELECTRODE_OHM):
+              electrode_ohm=ELECTRODE_OHM, timing=Timing()):
     """benches/pair.sp filled in for one pair."""
     if not 0 <= code <= 7 or not 0 <= trim <= 31:
         raise SimulationError(f"code {code} or trim {trim} out of range")
-    after_us, net, sense, level = stop_condition(until, conditions.vdd)
+    after_us, net, sense, level = stop_condition(until, conditions.vdd, timing.start_us)
     values = {
         "code": code, "trim": trim, "circuit": circuit, "raw": raw_name,
         "temp": f"{conditions.temp:g}", "vdd": f"{conditions.vdd:g}",
@@ -265,6 +316,7 @@ def pair_deck(code, trim, conditions, stop_us, raw_name, circuit, until="busy", 
         "stop_us": f"{stop_us:g}", "stop_after_us": f"{stop_us if after_us is None else after_us:g}",
         "stop_net": net, "stop_sense": sense, "stop_level": level,
         "probes": " ".join(probes), "max_step_ns": f"{MAX_STEP_NS:g}",
+        **timing_fields(timing),
     }
     for name, bit in zip(("q2", "q1", "q0"), (2, 1, 0)):
         values[name] = (code >> bit) & 1
@@ -379,12 +431,13 @@ def run_pairs(jobs):
 
 
 def run_pair(code, trim, conditions, name=None, until="busy", probes=(),
-             electrode_ohm=ELECTRODE_OHM, stop_us=None):
+             electrode_ohm=ELECTRODE_OHM, stop_us=None, timing=Timing()):
     check_logic_model()
     name = name or f"pair_c{code}_t{trim}"
-    stop_us = stop_us or pair_stop_us(code)
+    stop_us = stop_us or pair_stop_us(code, timing)
     probes = list(probes) + ([COMPOUT] if COMPOUT not in probes else [])
-    waves = _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us)
+    waves = _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us,
+                           timing)
 
     # A STEP that follows no comparator decision is the one-shot latch
     # jumping in one solver step. Its charge is wrong, so the run fails
@@ -401,11 +454,12 @@ def run_pair(code, trim, conditions, name=None, until="busy", probes=(),
     return pair, waves
 
 
-def _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us):
+def _run_pair_once(code, trim, conditions, name, until, probes, electrode_ohm, stop_us,
+                   timing):
     raw = f"{name}.raw"
     circuit = write_circuit(name)
     deck = pair_deck(code, trim, conditions, stop_us, raw, circuit, until, probes,
-                     electrode_ohm)
+                     electrode_ohm, timing)
     text = run_deck(name, deck)
     path = work_dir() / name / raw
     if not path.is_file():

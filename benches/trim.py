@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 
 from benches import measure, sim
@@ -38,6 +39,19 @@ def search_trim(charge_at, target=TARGET_NC, bits=TRIM_BITS):
 
 
 MID_CODE = 1 << (TRIM_BITS - 1)
+
+# Codes that the search finds on each process with nominal devices. Benches
+# that hold the trim as the accuracy row does, without a search of their
+# own, take them from here, and the trim bench prints its code against them.
+LISTED_TRIM = {"tt": 15, "ss": 11, "ff": 20}
+
+
+def listed_trim(process=None):
+    """The listed code for the corner's process."""
+    process = process or os.environ.get("SIGNOFF_PROCESS")
+    if process not in LISTED_TRIM:
+        raise sim.SimulationError(f"no trim code is listed for process {process}")
+    return LISTED_TRIM[process]
 
 # Node capacitance at mid-code over one array unit on the extracted core,
 # from the charge slopes of the searches at the three corners (30 to 33).
@@ -181,6 +195,8 @@ def main(argv=None):
 
         print(f"serial stages {stages}, codes searched {sorted(measured)}")
         print(f"trim_code = {code}")
+        if os.environ.get("SIGNOFF_PROCESS") in LISTED_TRIM:
+            print(f"listed_trim_offset = {code - listed_trim()}")
         print(f"untrimmed_nc = {measured[MID_CODE]:.4f}")
         print(f"trim_margin_codes = {margin}")
         print(f"error_pct = {error:.3f}")

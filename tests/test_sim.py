@@ -251,6 +251,38 @@ def test_pair_deck_stop_conditions():
         sim.pair_deck(7, 16, CONDITIONS, 900, "x.raw", "c.spice", until="never")
 
 
+def test_steady_supplies_keep_start_at_10_us():
+    deck = sim.pair_deck(7, 16, CONDITIONS, sim.pair_stop_us(7), "x.raw", "c.spice")
+    assert _source_value(deck, "VVDD") == "{vdd}"
+    assert _source_value(deck, "VPUMP") == "{vstore}"
+    assert "BCHARGE" not in deck
+    assert "pwl(0 0 2u 0 2.005u {vdd})" in deck
+    assert "pwl(0 0 10u 0 10.005u {vdd} 25u {vdd} 25.005u 0)" in deck
+    assert "stop when time > 80u when v(busy)" in deck
+    assert sim.pair_stop_us(7) == 40 + 14 * sim.STEP_US_MAX + 120
+
+
+def test_power_up_ramps_every_source_and_moves_start():
+    timing = sim.Timing(rstn_us=7, start_us=205, ramp_us=5)
+    deck = sim.pair_deck(7, 16, CONDITIONS, sim.pair_stop_us(7, timing), "x.raw", "c.spice",
+                         timing=timing)
+    assert "VVDD     vdd_source 0     pwl(0 0 5u {vdd})" in deck
+    assert "VPUMP    pump 0           pwl(0 0 5u {vstore})" in deck
+    assert "pwl(0 0 5u 0.34)" in deck and "pwl(0 0 5u 50n)" in deck
+    assert "pwl(time, 0, 1, 6e-06, 1, 6.5e-06, 0, 1, 0)" in deck
+    assert "pwl(0 0 7u 0 7.005u {vdd})" in deck
+    assert "pwl(0 0 205u 0 205.005u {vdd} 220u {vdd} 220.005u 0)" in deck
+    assert "stop when time > 275u when v(busy)" in deck
+    assert sim.pair_stop_us(7, timing) == sim.pair_stop_us(7) + 195
+
+
+def test_power_up_out_of_order_fails():
+    with pytest.raises(sim.SimulationError):
+        sim.timing_fields(sim.Timing(rstn_us=4, start_us=30, ramp_us=5))
+    with pytest.raises(sim.SimulationError):
+        sim.timing_fields(sim.Timing(rstn_us=12, start_us=10))
+
+
 def test_pair_deck_refuses_codes_out_of_range():
     with pytest.raises(sim.SimulationError):
         sim.pair_deck(8, 16, CONDITIONS, 900, "x.raw", "c.spice")
@@ -267,7 +299,7 @@ def test_fill_deck_refuses_missing_and_unknown_fields():
 
 
 def test_bench_values_match_the_pair_deck():
-    deck = sim.PAIR_DECK.read_text()
+    deck = sim.pair_deck(7, 16, CONDITIONS, 900, "x.raw", "c.spice")
     assert _source_value(deck, "CSTORE") == f"{sim.STORE_F * 1e9:g}n"
     assert _source_value(deck, "RPUMP") == f"{sim.PUMP_OHM / 1e3:g}k"
     assert _source_value(deck, "IBIAS") == f"{sim.BIAS_A * 1e9:g}n"

@@ -4,7 +4,7 @@
 
 import pytest
 
-from benches import trim
+from benches import sim, trim
 from benches.measure import MeasureError, Pair, Phase
 
 
@@ -160,3 +160,15 @@ def test_mid_code_at_ss_cold_is_a_search_run(monkeypatch, capsys):
     assert trim.main([]) == 0
     assert stages == [[("search", 16)], [("held", 11), ("search", 11), ("search", 12)]]
     assert "trim_code = 11" in capsys.readouterr().out
+
+
+def test_listed_trim_follows_the_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert trim.listed_trim() == trim.LISTED_TRIM["ss"]
+    assert trim.listed_trim("ff") == trim.LISTED_TRIM["ff"]
+
+
+def test_unlisted_process_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(sim.SimulationError):
+        trim.listed_trim()
