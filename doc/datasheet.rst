@@ -25,7 +25,8 @@ anodic phase ends on the count of the cathodic one.
 Between phases the comparator and one-shot are off, and the stage-2 array
 is kept diode-connected at about 31 nA by a sink of w=1 l=8 copied from
 IBIAS. Both phases therefore start from the array's own gate voltage at that
-current, and so does the first phase after power-up, RST_N or a long rest.
+current, and so does the first phase after RST_N or a long rest, and after
+power-up once the wait of section 8 has passed.
 For about 2.3 us after each phase starts, a follower amplifier with a
 low-threshold PMOS input pair (15 to 25 uA of tail) drives the stage-2 gate
 to the array drain, which carries 3 pF of MIM for stability. The gate is then
@@ -128,12 +129,15 @@ VREF                                   0.34                      V
 IBIAS, drawn from VDD                  50                        nA
 CLK                                    150                       kHz
 START rate                             50                        Hz
+Wait to the first START   250                                    us
 Electrode                              100                       kOhm
 Storage capacitor                      100                       nF
 ========================  ===========  ===========  ===========  =====
 
 The storage droops about 0.16 V in a 16 nC phase, and the benches recharge it
-through 200 kOhm (20 ms).
+through 200 kOhm (20 ms). The wait to the first START is counted from VDD
+reaching 1.45 V at power-up, with RST_N low until the supplies are up
+(section 8).
 
 5. Electrical Characteristics
 =============================
@@ -150,6 +154,9 @@ Run    Configuration                                         Started (UTC)     V
 =====  ====================================================  ================  ==================
 S      ``signoff/stimulator.toml``                           2026-12-21 19:38  FAIL, one row
 C      ``signoff/monitor_core.toml``                         2026-12-21 19:38  PASS
+P      ``signoff/stimulator.toml``, ``first_pair`` alone     2026-12-22 05:01  both rows met
+R      ``records/records.toml``, ``first_pair_at_once``      2026-12-22 05:03  figures only
+M      ``first_pair`` of run P over 8 samples                2026-12-22 05:05  every sample met
 =====  ====================================================  ================  ==================
 
 Runs S and C ran side by side in ``make test`` on a clean clone of commit
@@ -181,9 +188,18 @@ the whole macro with the extracted core. Note that the sign-off table of
 run S labels every figure "schematic", whatever netlist its bench read. The
 whole-macro benches of that run read the extracted core.
 
+Runs P, R and M are ``signoff sim`` of one bench each on commit 7bee614,
+whose circuit is that of runs S and C. Run M draws 8 mismatch samples at
+ss_cold and at ff_hot (section 7). Both run the first code-7 pair after
+VDD, VSTORE, VREF and IBIAS rise together from 0 V in 5 us, with RST_N
+released 2 us after the ramp. Run P starts the pair 250 us after VDD
+reaches 1.45 V and run R in the first REST cycle after RST_N.
+
 The balance, linearity and function rows are run at trim code 16
 (mid-code). The accuracy row is run at the code that the trim search finds
-(section 6).
+(section 6), and so are the first-pair rows of runs P and R. They take the
+codes that the search found in run S (15, 11 and 20), and the trim bench
+checks that its search still finds them.
 
 The items of ``signoff/pending`` are given in the following table. An item
 whose reason starts with "tool:" is a check that the sign-off does not make,
@@ -295,6 +311,20 @@ its worst figure over the corners at which the specification asks for it.
      - tt
      - S
      - extracted
+   * - Balance, first code-7 pair after power-up
+     - at most 0.2
+     - 0.0125
+     - nC
+     - ss_cold
+     - P
+     - extracted
+   * - Wake-up, first phase after power-up
+     - at most 10
+     - 5.701
+     - us
+     - tt
+     - P
+     - extracted
    * - Core current, 50 Hz cycle at code 7
      - at most 200
      - 177.7
@@ -362,8 +392,17 @@ Balance, code 7                       0.0109    0.0238    0.0152    nC
 Accuracy after trim                   0.497     0.149     0.450     %
 Linearity                             0.0019    0.0025    0.0023    step
 Wake-up                               5.418     4.149     4.386     us
+Balance, first pair after power-up    0.0067    0.0125    0.0113    nC
+Wake-up, first pair after power-up    5.701     3.815     4.163     us
 Model against transistors             0.349     0.183     0.394     %
 ====================================  ========  ========  ========  =====
+
+The first-pair rows read the wake-up against the mean of 40 to 50 us into
+the phase, where the wake-up row reads it against 20 to 30 us, because a
+phase started at once after power-up settles for about 20 us. After the
+wait of section 8 the stage-2 gate started 92.0, 77.3 and 97.7 mV from its
+final value at tt, ss_cold and ff_hot, as the wake-up bench's phase from
+rest does.
 
 The core current of 177.7 nA holds 100.7 nA of analog current from VDD over
 the cycle, 50.0 nA of bias input and 27.0 nA of logic. The logic figure is
@@ -677,6 +716,14 @@ other chips. The mirror's block bench reads 2.48% over 30 samples against
 the same 3%. The spread of the code-7 charge before trim (3.91%) is close to
 the in-situ spread of the mirror.
 
+The first pair after power-up holds over mismatch as well. In run M, with
+the corner's trim code for every sample, the balance read 0.0038 to 0.0220
+nC at ss_cold and 0.0093 to 0.0353 nC at ff_hot against 0.2 nC, and the
+wake-up of the first phase 3.72 to 4.26 us and 4.09 to 4.75 us against
+10 us. The stage-2 gate started 74.6 to 78.7 mV and 95.4 to 98.6 mV from
+its final value, which is the start error from rest, so the wait of
+section 8 left it at its keep level in every sample.
+
 The production trim of section 6 runs on the model of each sample. The
 results over the mismatch run are given in the following table, all from
 run S and the model.
@@ -767,9 +814,15 @@ registers, so at the pin a step must come within about 43 cycles (287 us),
 still more than twice the slowest legal step. A time-out sets FAULT, skips the anodic phase
 when no step was counted, and blocks START until RST_N. While RST_N is low
 all four switches are off. The internal reset is released two cycles after
-RST_N rises, and REST follows one cycle later with TRIM_L at code 16. The
-clock of every register except the reset and START synchronizers is gated
-off in REST.
+RST_N rises, and REST follows one cycle later with TRIM_L at code 16.
+RST_N must be held low while the supplies rise, and the first START must
+come at least 250 us after VDD reaches 1.45 V, while the stage-2 gate
+settles to its keep level. A code-7 pair started in the first REST cycle
+after a 5 us supply ramp fails the balance and wake-up rows at ss_cold
+(0.295 nC and 22.2 us, run R of section 5.1) and the wake-up row at tt
+(10.05 us). Started after the wait, the same pair meets both rows at every
+corner, with at most 0.0125 nC and 5.70 us (run P). The clock of every
+register except the reset and START synchronizers is gated off in REST.
 
 The phase logic was checked by a self-checking RTL bench of 20 cases (every
 code, no STEP, STEP at 1.5 times the slowest period and on the time-out edge

@@ -390,8 +390,8 @@ array's own slope between 31 nA and the stage-1 current, about 77 mV at
 ss_cold and 97 mV at tt and ff_hot, and the array's threshold mismatch does
 not enter it. The keep state is restored within the HOLD cycles and the
 interphase after a phase, and it is also the state the chain settles to
-after power-up, RST_N or a long rest, which the bench's phase from rest
-starts from. The two phases' held levels differ by less than 0.5 mV at the
+after RST_N, a long rest or, given time, power-up (4.13), which the bench's
+phase from rest starts from. The two phases' held levels differ by less than 0.5 mV at the
 bench's tail current and at 10 kOhm (below).
 
 The large start error is removed by a boost at the start of each phase.
@@ -589,6 +589,25 @@ settled, while the block bench reads it in steady state. Whether that tail
 adds to the spread was not checked. The row stands in the
 pending list, and a larger output island and array, or a stage-2 current
 further from weak inversion, is not attempted yet.
+
+4.13 First phase after a fast power-up
+--------------------------------------
+
+The stage-2 gate (about 11 pF) follows VDD up during a fast supply ramp,
+and only the keep current of 4.9 pulls it down to its keep level, at about
+2.7 mV/us. After a 5 us ramp at ss_cold it stood 415 mV above the keep
+level 10 us after VDD reached 1.45 V, and it reached the keep level about
+160 us after (``first_pair`` with START at 300 us, gate probed, one-off
+run of 2026-12-22). A phase started before then begins far beyond the 77 to
+98 mV that the 2.3 us boost is sized for, settles on the array's own for up
+to about 20 us, and under-reads the first steps, so the cathodic phase runs
+long. The anodic phase starts from the keep level, so the excess appears as
+imbalance. With START in the first REST cycle after RST_N, run R of the
+datasheet read 0.295 nC and 22.2 us at ss_cold and 10.05 us at tt. No
+circuit was changed. The datasheet requires the first START at least 250 us
+after VDD reaches 1.45 V, and ``first_pair`` runs the pair at that wait at
+every corner. A wait of 100 us left 121 mV of start error and 8.8 us of
+wake-up at ss_cold (one-off run), too little margin to the 10 us.
 
 5. Comparator and One-Shot
 ==========================

@@ -376,3 +376,26 @@ started on 2026-12-21 at 19:37 UTC.
        is met on one of the two, and no bench was moved to a make target
        yet.
      - Pending row ``signoff_time``, the README's CPU per bench.
+
+5. Later Findings
+=================
+
+The table gives a finding made on the signed-off design after the third
+step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - A code-7 pair started at once after a 5 us ramp read 0.295 nC
+       and 22.2 us at ss_cold.
+     - Blocks balance and wake-up
+     - First START at least 250 us after VDD reaches 1.45 V (datasheet
+       section 8).
+     - ``first_pair_balance``, ``first_pair_wakeup``

@@ -99,6 +99,22 @@ stage-2 gate's start error before each phase (92.0, 77.4 and 97.7 mV from
 rest at tt, ss_cold and ff_hot) and the difference between the levels held
 before the two phases (-0.29, -0.31 and -0.11 mV).
 
+The first pair after power-up was run by `signoff sim` of one bench on
+commit 7bee614, whose circuit is that of the run above, on 2026-12-22 from
+05:01 UTC (`first_pair`) and 05:03 UTC (`first_pair_at_once` of
+`records/records.toml`). VDD, the storage, VREF and IBIAS rise together from
+0 V in 5 us with RST_N low, RST_N is released 2 us later, and the code-7
+pair runs at the trim code of the accuracy row. The rows start it 250 us
+after VDD reaches 1.45 V, the wait that the datasheet requires. The record
+starts it in the first REST cycle after RST_N and has no limit.
+
+| Row or record      | Limit          | tt      | ss_cold | ff_hot  | Unit |
+|--------------------|----------------|---------|---------|---------|------|
+| first_pair_balance | at most 0.2    | 0.0067  | 0.0125  | 0.0113  | nC   |
+| first_pair_wakeup  | at most 10     | 5.70    | 3.82    | 4.16    | us   |
+| balance, START at once (record) | none | 0.1105 | 0.2946 | 0.0282 | nC |
+| wake-up, START at once (record) | none | 10.05  | 22.16  | 4.18    | us   |
+
 The error model's figures come from the same run. The model is characterised
 in situ on the whole macro with the extracted core at each corner, and the
 mismatch samples draw their mismatch on that same netlist.
@@ -225,7 +241,7 @@ The other targets run outside CI.
 | `make bench B=step_loop CORNER=ss_cold` | one bench of `signoff/stimulator.toml` at one corner of the lock |
 | `make logic-bench`, `make flow` | the RTL bench and reset test, and the stock OpenROAD flow, alone |
 | `make crossings` | each block's shortest bench and a code-7 pair at the crossings of the operating ranges (`crossings/crossings.toml`) |
-| `make records` | the model's transfer of codes 0 to 7 across storage voltage, its held trim across temperature, and the held trim at 0 C and 70 C over 20 mismatch samples (`records/records.toml`) |
+| `make records` | the model's transfer of codes 0 to 7 across storage voltage, its held trim across temperature, the held trim at 0 C and 70 C over 20 mismatch samples, and the first pair after power-up with START at once (`records/records.toml`) |
 | `make worst-sample` | the transistor trim bench on model_mc's worst sample of the last sign-off, checked to be the same chip |
 | `make plots` | the datasheet's plots from the last sign-off run (needs matplotlib, which it installs in `build/plot-venv`) |
 | `make layout-png` | the picture of the drawn core |
@@ -257,9 +273,11 @@ tool is present.
 
 Every whole-macro bench feeds the macro through real source impedances and
 edges, recharges the 100 nF storage through 200 kOhm (20 ms), loads it with
-a 100 kOhm electrode, and starts each pair from the settled disabled state.
+a 100 kOhm electrode, and starts each pair from the settled disabled state,
+except `first_pair`, which starts from a supply ramp.
 The pair is the plain deck `benches/pair.sp`, whose fields (code, trim bits,
-conditions, probes and stop) `benches/sim.py` fills in. The logic runs in
+conditions, supply waves, RST_N and START, probes and stop) `benches/sim.py`
+fills in. The logic runs in
 Icarus through d_cosim. STEP passes a sky130_fd_sc_hd buffer at transistor
 level on its way in, and every logic output drives the analog through one.
 The controller's inputs (clock, reset, start, enable, code and trim bits)
@@ -291,6 +309,7 @@ on 2026-12-21 after the change of `doc/design_notes.rst`, section 7.6.
 | `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 26.2 min (ss_cold 9.4) |
 | `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 25.5 min (ss_cold 8.9) |
 | `wakeup`           | command | every, and 20 samples at ss_cold and ff_hot | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final, start error and held level of both phases | 35.1 min (samples 32.7) |
+| `first_pair`       | command | every            | code-7 pair 250 us after both supplies rise in 5 us, balance and wake-up of the first phase (`signoff sim` on 2026-12-22) | 5.3 min |
 | `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 3.2 min |
 | `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 1.6 min |
 | `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 14.9 min |
