@@ -189,15 +189,16 @@ run S labels every figure "schematic", whatever netlist its bench read. The
 whole-macro benches of that run read the extracted core.
 
 Runs P, R and M are ``signoff sim`` of one bench each on commit 7bee614,
-whose circuit is that of runs S and C. Run M draws 8 mismatch samples at
-ss_cold and at ff_hot (section 7). Both run the first code-7 pair after
-VDD, VSTORE, VREF and IBIAS rise together from 0 V in 5 us, with RST_N
-released 2 us after the ramp. Run P starts the pair 250 us after VDD
-reaches 1.45 V and run R in the first REST cycle after RST_N.
+whose circuit is that of runs S and C. Each runs the first code-7 pair
+after VDD, VSTORE, VREF and IBIAS rise together from 0 V in 5 us, with
+RST_N released 2 us after the ramp. Run P starts the pair 250 us after VDD
+reaches 1.45 V, run M does the same over 8 mismatch samples at ss_cold and
+at ff_hot (section 7), and run R starts it in the first REST cycle after
+RST_N.
 
 The balance, linearity and function rows are run at trim code 16
 (mid-code). The accuracy row is run at the code that the trim search finds
-(section 6), and so are the first-pair rows of runs P and R. They take the
+(section 6), and so is the first pair of runs P, R and M. It takes the
 codes that the search found in run S (15, 11 and 20), and the trim bench
 checks that its search still finds them.
 
@@ -217,9 +218,10 @@ comparator_delay_mismatch     Unmet over mismatch, not attempted. The delay is
                               judged at nominal devices only (section 5.3).
 mirror_ratio_spread_insitu    Unmet, 3.99% against 3% in run S, not attempted
                               yet (section 7).
-signoff_time                  Unmet on one of two runs, 33.7 minutes of ``make
-                              test`` and 28.8 minutes of the CI run of commit
-                              3f76f63, against the 30-minute aim of the sign-off.
+signoff_time                  Unmet on one of three runs, 33.7 minutes of ``make
+                              test`` of commit 56843f7 against 28.8 and 23.2
+                              minutes of the CI runs of commits 3f76f63 and
+                              451e099, and the 30-minute aim of the sign-off.
 boost_stability               Not built. The stage-2 boost follower is a feedback
                               amplifier, and no bench shows its stability yet.
 ============================  ======================================================

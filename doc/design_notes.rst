@@ -1126,7 +1126,12 @@ figures in 28.8 minutes and 189 CPU minutes, the wake-up rows over mismatch
 taking 32.7 of them. The same work thus took 15% less CPU in the later run,
 as the machine's speed alone has moved a run before (10.6), so the aim is
 met with under 4% to spare on one run and missed on the other, and the time
-stands in the pending list.
+stands in the pending list. The CI run of commit 451e099 (2026-12-22 from
+05:12), which added the ``first_pair`` bench (7.0 CPU minutes), took 23.2
+minutes and 151 CPU minutes with every other figure unchanged, the wake-up
+rows over mismatch taking 26.3. The same work has thus taken 144 to 222
+CPU minutes on this machine, and the row stays open until the time holds
+with margin on a slow run.
 
 11. Corner Crossings
 ====================

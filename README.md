@@ -106,7 +106,10 @@ commit 7bee614, whose circuit is that of the run above, on 2026-12-22 from
 0 V in 5 us with RST_N low, RST_N is released 2 us later, and the code-7
 pair runs at the trim code of the accuracy row. The rows start it 250 us
 after VDD reaches 1.45 V, the wait that the datasheet requires. The record
-starts it in the first REST cycle after RST_N and has no limit.
+starts it in the first REST cycle after RST_N and has no limit. The trim
+bench checks that its search still finds the codes that `first_pair` holds
+(15, 11 and 20), and `trim_listed` read 0 at every corner in the CI run of
+section 3.
 
 | Row or record      | Limit          | tt      | ss_cold | ff_hot  | Unit |
 |--------------------|----------------|---------|---------|---------|------|
@@ -204,11 +207,14 @@ instantiates `monitor_core` simulates its extraction, which Magic writes and
 `m=N mult=N`, so a merged group draws the mismatch of N units) and dropping
 shorted dummies (about 930 devices to 150, with every wire capacitor kept).
 
-The whole sign-off now runs at the edge of its 30-minute aim. The
-clean-clone CI run (`.ci/run`) of commit 3f76f63, started on 2026-12-21 at
-20:17 UTC, took 28.8 minutes on 8 cores (189 CPU minutes) and gave every
-figure of section 2 unchanged, while `make test` on a clean clone of commit
-56843f7 took 33.7 minutes (222 CPU minutes) for the same simulations. The
+The whole sign-off runs near its 30-minute aim. The clean-clone CI run
+(`.ci/run`) of commit 451e099, started on 2026-12-22 at 05:12 UTC with the
+`first_pair` bench added, took 23.2 minutes on 8 cores (151 CPU minutes)
+and gave every figure of section 2 unchanged, and the same figures of
+`first_pair` as its own run. The CI run of commit 3f76f63 (2026-12-21,
+20:17 UTC) took 28.8 minutes (189 CPU minutes), while `make test` on a
+clean clone of commit 56843f7 took 33.7 minutes (222 CPU minutes) for the
+same simulations. The
 CI runs of commit d43a2a9 and c50a35e had taken 19.7 and 27.8 minutes (136
 and 191 CPU minutes). The wake-up rows over mismatch added 32.7 to 44.5 CPU
 minutes, and the time stands in `signoff/pending` (`doc/design_notes.rst`,
@@ -296,8 +302,9 @@ beside the held pair at the predicted code.
 The table gives each bench with its CPU time on the extracted core, summed
 over its corners and samples. For the command benches it is the CPU time that
 each bench prints (of its ngspice runs, or of the logic tools for `logic`,
-`logic_reset` and `flow`), from the clean-clone CI run of commit 3f76f63 of
-section 3, which ran the same simulations as the run of section 2. For
+`logic_reset` and `flow`), from the clean-clone CI run of commit 451e099 of
+section 3, which ran the same simulations as the run of section 2 and
+`first_pair`. For
 the decks it is the user time of `signoff sim signoff/stimulator.toml BENCH
 -j 1` over the bench's corners, measured on 2026-12-20 on an earlier circuit,
 except `power_loss`, which took about 0.5 minutes a corner in `signoff sim`
@@ -305,18 +312,18 @@ on 2026-12-21 after the change of `doc/design_notes.rst`, section 7.6.
 
 | Bench              | Kind    | Corners, samples | Content                                           | CPU, all corners |
 |--------------------|---------|------------------|---------------------------------------------------|------------------|
-| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 15.5 min |
-| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 26.2 min (ss_cold 9.4) |
-| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 25.5 min (ss_cold 8.9) |
-| `wakeup`           | command | every, and 20 samples at ss_cold and ff_hot | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final, start error and held level of both phases | 35.1 min (samples 32.7) |
-| `first_pair`       | command | every            | code-7 pair 250 us after both supplies rise in 5 us, balance and wake-up of the first phase (`signoff sim` on 2026-12-22) | 5.3 min |
-| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 3.2 min |
-| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 1.6 min |
-| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 14.9 min |
-| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 26.2 min |
-| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 11.5 min |
+| `codes_all`        | command | tt               | codes 0 to 7, both phases, failed codes           | 11.3 min |
+| `codes`            | command | every            | codes 1, 2, 4, 7, failed codes, balance and INL   | 18.1 min (ss_cold 6.6) |
+| `trim`             | command | every            | search at 27 C, 4.3 V, 1.55 V, code 7 held at the corner | 18.3 min (ss_cold 6.2) |
+| `wakeup`           | command | every, and 20 samples at ss_cold and ff_hot | code-1 pair, stage-2 gate and comparator bias net within U_T ln 1.02 of final, start error and held level of both phases | 28.5 min (samples 26.3) |
+| `first_pair`       | command | every            | code-7 pair 250 us after both supplies rise in 5 us, balance and wake-up of the first phase | 7.0 min |
+| `supply`           | command | tt               | code-7 pair and idle from one transient, bias apart, logic from OpenSTA | 2.4 min |
+| `open_electrode`   | command | every            | code-7 pair into 1 GOhm: FAULT, cathodic drive, no anodic phase | 1.2 min |
+| `model`            | command | every            | in-situ characterisation, model, production trim on the model, transistor code-7 pair, noise estimates | 10.5 min |
+| `model_mc`         | command | tt, 20 samples   | one sample in situ, production trim on the model, error held, ratio and offset | 21.0 min |
+| `model_mc_production` | command | ss_cold and ff_hot, 5 samples each | production trim on the model over mismatch | 8.0 min |
 | `logic`, `logic_reset` | command | none       | self-checking RTL bench (20 cases), Icarus reset test | under 0.1 min |
-| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 4.5 min |
+| `flow`             | command | none             | stock OpenROAD flow, routing violations, slack at slow and fast | 3.6 min |
 | `leakage`          | deck    | ff_hot           | bridge at rest, storage current                   | 0.3 min |
 | `power_loss`       | deck    | every            | VDD removed mid-cathodic with the storage charged  | about 1.5 min |
 | `power_up`         | deck    | every            | VDD late, storage late, and both from cold        | 2.9 min |
