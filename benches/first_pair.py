@@ -65,8 +65,8 @@ def main(argv=None):
             raise measure.MeasureError(f"code-7 pair gave {len(pair.phases)} phases")
         cathodic, anodic = pair.phases
         print(f"supplies up at {RAMP_US:g} us, RST_N at {when.rstn_us:g} us, "
-              f"START at {when.start_us:g} us, trim {code}")
-        print(f"start_after_ready_us = {when.start_us - ready_us(conditions.vdd):.3f}")
+              f"START at {when.start_us:g} us, {when.start_us - ready_us(conditions.vdd):.3f} us "
+              f"after VDD reached {VDD_READY:g} V, trim {code}")
 
         # First phase from the power-up state
         time = waves["time"]
